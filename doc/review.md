@@ -7,7 +7,7 @@ state. Figures are from the schematic unless marked otherwise, and name the run 
 
 | # | finding | shown by | state |
 |---|---|---|---|
-| R1 | x1 swings +/-0.55 V per side at -6 dBFS | `ota1_dc` at four corners (row ota1_gain_edge, 50 dB at +/-0.55 V per side); `make sim CORNER=ss VDD=1.62 TEMP=-40 VIN=0 AMP=0.4 FIN=10k` | open: 53.3 dB at ss_cold but 35.0 dB at ss_hot (docs/failures.md 14); make sim at ss, 1.62 V, -40 C printed an x1 peak of 1.21 V differential over 256 cycles |
+| R1 | x1 swings +/-0.55 V per side at -6 dBFS | `ota1_dc` at four corners (row ota1_gain_edge, 50 dB at +/-0.55 V per side); `make sim CORNER=ss VDD=1.62 TEMP=-40 VIN=0 AMP=0.4 FIN=10k` | open: 53.3 dB at ss_cold but 35.0 dB at ss_hot (doc/failures.md 14); make sim at ss, 1.62 V, -40 C printed an x1 peak of 1.21 V differential over 256 cycles |
 | R2 | the ideal loop gives 84.5 dB by itself | `tests/test_loop.py` (ideal loop through the SNDR code, 84.5 +/- 1.5 dB) | closed for the ideal loop; the model's SNDR row waits for the model |
 | R3 | a PMOS pair at VCM is off | `ota1_op` at four corners: VTP 0.44 to 0.59 V from the bias replica, tail margin at least 0.30 V (ss_cold) | closed |
 | R4 | standard-threshold gates starve near VDD/2 | `tgate_ron` at four corners (rows switch_ron_*): sampling gate at most 860 Ohm, loop switches at most 280 Ohm (ss_cold, ss_hot) | closed |
