@@ -6,11 +6,13 @@ import math
 import re
 import sys
 
-from . import waves
+from . import roles, waves
 
 # Noise sources that ngspice names after each device's total; 1overf is flicker, the rest thermal or shot.
 SOURCES = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs", "thermal"}
-ROLES = {"pair": ("xinp", "xinn"), "sink": ("xsink",), "top": ("xtop",), "cascode": ("xcas",), "tail": ("xtail",)}
+# printed role: the device roles of measure.roles that it gathers
+ROLES = {"pair": ("pair",), "sink": ("sink", "sink_lower"), "top": ("top",), "cascode": ("casn", "casp"),
+         "tail": ("tail", "tail_cmfb")}
 AGREEMENT = 0.01
 
 
@@ -51,26 +53,25 @@ def read(path):
     return parts, total
 
 
-def role(device, ota):
-    """The role of a device inside the OTA instance (its path's last name), or None."""
+def role(device, role_of):
+    """The printed role of a noise source's device (m.PATH.MODEL or r.PATH), or None."""
     path = device.split(".")[1:-1] if device.startswith("m.") else device.split(".")[1:]
-    if ".".join(path[:-1]) != ota.lower():
-        return None
-    for name, prefixes in ROLES.items():
-        if path[-1].startswith(prefixes):
+    found = role_of.get(".".join(path))
+    for name, members in ROLES.items():
+        if found in members:
             return name
     return None
 
 
-def split(parts, ota):
+def split(parts, role_of):
     """V rms by (role, 'thermal' or 'flicker'), with 'other' for everything outside the OTA's roles."""
     power = {}
     for (device, source), value in parts.items():
-        key = (role(device, ota) or "other", "flicker" if source == "1overf" else "thermal")
+        key = (role(device, role_of) or "other", "flicker" if source == "1overf" else "thermal")
         power[key] = power.get(key, 0.0) + value**2
     for name in ROLES:
         if (name, "thermal") not in power:
-            raise waves.WaveError(f"no device of role {name} ({' '.join(ROLES[name])}) in {ota}")
+            raise waves.WaveError(f"no noise from a device of role {name}")
     return {key: math.sqrt(value) for key, value in power.items()}
 
 
@@ -78,13 +79,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.noise")
     parser.add_argument("band", help="integrated noise over the signal band, 20 Hz to 20 kHz")
     parser.add_argument("wide", help="integrated noise from 1 Hz to 20 kHz")
-    parser.add_argument("--ota", required=True, help="instance path of the OTA, such as xint1.xota")
+    parser.add_argument("--cells", required=True, help="the run's netlist holding int1, whose devices get roles")
     args = parser.parse_args(argv)
     try:
         band_parts, band_total = read(args.band)
         wide_parts, wide_total = read(args.wide)
-        band = split(band_parts, args.ota)
-        wide = split(wide_parts, args.ota)
+        role_of = roles.roles(args.cells)
+        band = split(band_parts, role_of)
+        wide = split(wide_parts, role_of)
     except waves.WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
