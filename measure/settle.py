@@ -23,7 +23,8 @@ def step(columns, direction):
     """Settling of the last transfer in the record, the integrating phase held to its end.
 
     The transfer starts at the later of P2 and P2D crossing VDD/2; the final value is the mean of the
-    last 20 ns; the start value is x1 where P1 last fell. Returns (settle time s, step V, start V)."""
+    last 20 ns; the start value is x1 where P1 last fell. Returns (settle time s, step V, start V,
+    kick V), the kick being x1's largest excursion beyond its start against the step."""
     time, x1 = columns["time"], columns["x1"]
     half = columns["v(vdd)"] / 2
     rises = [waves.crossings(time, columns[name], half, falling=False) for name in ("v(p2)", "v(p2d)")]
@@ -61,13 +62,15 @@ def step(columns, direction):
     if not len(outside) or time[outside[0]] > start_time + 5e-9:
         raise waves.WaveError(f"x1 does not leave the band as the {direction} transfer starts")
     last = outside[-1]
+    # the redistribution kick: how far x1 first runs the wrong way, beyond its start
+    kick = max(0.0, float(np.max(-sign * (x1[after] - start))))
     if time[last] >= time[-1] - FINAL_WINDOW_S:
         raise waves.WaveError(f"x1 is still outside the band in the last {1e9 * FINAL_WINDOW_S:.0f} ns")
     # exit point between the last sample outside the band and the next one, inside
     error = np.abs(x1[last:last + 2] - final)
     share = (error[0] - BAND_V) / (error[0] - error[1])
     exit_time = time[last] + share * (time[last + 1] - time[last])
-    return exit_time - start_time, size, start
+    return exit_time - start_time, size, start, kick
 
 
 def main(argv=None):
@@ -81,11 +84,13 @@ def main(argv=None):
     except waves.WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for direction, (settle, size, start) in found.items():
+    for direction, (settle, size, start, kick) in found.items():
         print(f"settle_{direction}_ns = {1e9 * settle:.3f}")
         print(f"step_{direction}_v = {size:.5f}")
         print(f"start_{direction}_v = {start:.4f}")
-    print(f"settle_ns = {1e9 * max(settle for settle, _, _ in found.values()):.3f}")
+        print(f"kick_{direction}_v = {kick:.4f}")
+    print(f"settle_ns = {1e9 * max(found[direction][0] for direction in found):.3f}")
+    print(f"kick_v = {max(found[direction][3] for direction in found):.4f}")
     return 0
 
 

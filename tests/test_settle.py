@@ -18,13 +18,15 @@ def ramp(time, start, rising):
 
 
 def table(path, direction="down", tau=18e-9, size=0.6, p2_rise=202e-9, p2d_rise=203e-9, hold=1.05e-6,
-          start=None, names=None):
+          start=None, names=None, kick=0.0):
     sign = {"down": -1, "up": 1}[direction]
     start = -sign * 1.08 if start is None else start
     begin = max(p2_rise, p2d_rise) + EDGE / 2
     time = np.arange(0, begin + hold, 0.1e-9)
     final = start + sign * size
     x1 = np.where(time < begin, start, final + (start - final) * np.exp(-np.clip(time - begin, 0, None) / tau))
+    # a wrong-way bump of height kick, 0.5 ns into the transfer, when x1 has moved 16 mV
+    x1 = x1 - sign * kick * np.exp(-(((time - begin - 0.5e-9) / 0.3e-9) ** 2))
     columns = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(p1)": ramp(time, P1_FALL, False),
                "v(p2)": ramp(time, p2_rise, True), "v(p2d)": ramp(time, p2d_rise, True), "x1": x1}
     names = names or list(columns)
@@ -47,6 +49,18 @@ def test_exponential_of_18ns_settles_in_124ns(tmp_path, capsys):
     assert found["settle_ns"] == pytest.approx(1e9 * TAU_18NS, abs=0.2)
     assert found["step_down_v"] == pytest.approx(-0.6, abs=1e-4)
     assert found["step_up_v"] == pytest.approx(0.6, abs=1e-4)
+
+
+def test_kick_against_the_step_in_both_orders(tmp_path, capsys):
+    for down_kick, up_kick in ((0.3, 0.1), (0.1, 0.3)):
+        code, found = run(table(tmp_path / "d.txt", "down", kick=down_kick),
+                          table(tmp_path / "u.txt", "up", kick=up_kick), capsys)
+        assert code == 0
+        assert found["kick_down_v"] == pytest.approx(down_kick - 0.016, abs=0.005)
+        assert found["kick_up_v"] == pytest.approx(up_kick - 0.016, abs=0.005)
+        assert found["kick_v"] == pytest.approx(0.3 - 0.016, abs=0.005)
+    code, found = run(table(tmp_path / "d.txt", "down"), table(tmp_path / "u.txt", "up"), capsys)
+    assert found["kick_v"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_slower_sign_is_reported_in_both_orders(tmp_path, capsys):
