@@ -22,15 +22,35 @@ state. Figures are from the schematic unless marked otherwise, and name the run 
 
 ## Crossings of the ranges
 
-The short benches were run once outside CI at two crossings that the specification's ranges allow
+The short benches were run once outside CI at the crossings that the specification's ranges allow
 but the locked corners do not hold. Every row they feed was met on the schematic.
 
 | Crossing | Command | Worst figures |
 |---|---|---|
 | fast, hot, low supply (ff, 125 C, 1.62 V) | `signoff sim signoff/sdm.toml tgate_ron ota1_loop ota2_loop --corner ff_cold --at vdd=1.62 --at temp=125` | ota1 DM/CM margin 79.7/75.7 deg, hold 73.6/70.9 deg; ota2 hold CM 68.6 deg; ota1 gain 68.0 dB; sampling gate 355 Ohm |
 | slow, cold, high supply (ss, -40 C, 1.98 V) | `signoff sim signoff/sdm.toml tgate_ron ota1_loop ota2_loop comp --corner ss_cold --at vdd=1.98` | ota2 DM margin 74.6 deg, hold CM 66.4 deg; comparator 0.75 ns; sampling gate 300 Ohm |
+| slow devices, low R and C, cold (ss, 1.62 V, -40 C) | `signoff sim cross.toml B --corner ss_lowrc_cold` | ota1 DM/CM margin 74.9/73.6 deg, hold 68.8/67.9 deg; ota2 DM/CM 72.5/77.0 deg, hold 67.0/65.3 deg; ota1 gain 68.3 dB; comparator 1.31 ns; gaps 2.56/2.57 ns, P2 93.8 ns; sampling gate 860 Ohm |
+| slow devices, low R and C, hot (ss, 1.62 V, 125 C) | `signoff sim cross.toml B --corner ss_lowrc_hot` | ota1 DM/CM margin 78.3/74.9 deg, hold 71.4/69.2 deg; ota2 hold CM 67.3 deg; ota1 gain 69.0 dB; comparator 1.29 ns; gaps 2.40/2.40 ns, P2 93.9 ns; top-plate switch 280 Ohm |
+| fast devices, high R and C, cold (ff, 1.98 V, -40 C) | `signoff sim cross.toml B --corner ff_highrc_cold` | ota1 DM/CM margin 77.5/75.1 deg, hold 71.1/68.8 deg; ota2 hold CM 67.5 deg; ota1 gain 68.1 dB; comparator 0.56 ns; gaps 1.41/1.42 ns, P2 95.6 ns; sampling gate 200 Ohm |
 
 The comparator and the clock generator were also run in scratch decks at ff, 125 C, 1.62 V (0.95 ns
-resolve, 1.58 ns gap) and ss, -40 C, 1.98 V (0.75 ns, 2.02 ns gap). The crossing of passives against
-transistors (slow devices with low capacitors and resistors, fast devices with high ones) was not
-run, because `signoff sim --at` sets only the supply, the temperature and parameters.
+resolve, 1.58 ns gap) and ss, -40 C, 1.98 V (0.75 ns, 2.02 ns gap).
+
+The crossing of passives against transistors cannot be set by `signoff sim --at`, which reaches only
+the supply, the temperature and parameters. It was run from a scratch configuration, cross.toml,
+which is not kept in the project. It holds the `[spice]`, `[library]` and `[[bench]]` entries of
+signoff/sdm.toml, no rows and three corners of its own, named in the table. B stands for each of
+tgate_ron, ota1_loop, ota2_loop, comp and clkgen_phases, run one at a time. These are schematic
+figures. ip/ota1.spice and ip/int1.spice were run as they stood while int1 was being drawn, without
+their estimated wire loads, and ota1_loop still probed the schematic's own net names. With the wire
+loads put back in a scratch copy, ota1_loop gave margins 0.3 to 1.3 deg higher at each crossing, so
+ota1's figures above lean low.
+
+The crossing gives ota2 its least margins of any corner run. At ss_lowrc_cold the differential loop
+reads 72.5 deg and the hold common-mode loop 65.3 deg, against 73.9 deg (ff_cold) and 65.9 deg
+(ss_cold) from `signoff sim ota2_loop --corner ff_cold` and `--corner ss_cold`. The lighter MIM load
+lifts the unity-gain frequency from 35.5 to 41.1 MHz while the poles that the slow devices set
+stay where they were. tgate_ron and comp hold no resistor or capacitor of the kit, so their figures
+at each crossing equal those at the locked corner of the same devices, supply and temperature. The
+clock generator's delay capacitors move its gaps and widths the safe way at both ends (1.41 ns at
+ff_highrc_cold against 1.14 ns at ff_cold, P2 93.8 ns at ss_lowrc_cold against 93.2 ns at ss_cold).
