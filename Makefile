@@ -15,8 +15,10 @@ CELLS   := $(shell $(PYTHON) -c "import tomllib; print(*tomllib.load(open('signo
 SIMDIR  := build/sim/$(CORNER)_$(VDD)_$(TEMP)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS     := build/layout/int1.gds
 
-.PHONY: size sim sndr layout test pytest signoff clean
+.PHONY: size sim sndr gds layout plots test pytest signoff clean
 
 # ---- gm/Id partial-slewing sizing ------------------------------------------
 size:
@@ -37,8 +39,24 @@ sim:
 	@grep -E '^(power_mw|x1_peak_v) *=' $(SIMDIR)/run.log
 	@$(PYTHON) -m measure.bits $(SIMDIR)/mod_sim.txt:bit_mean
 
+# ---- int1 drawn from the kit's generators, then DRC, LVS and extraction ----
+# The GDS is removed first, so a script that stops part-way leaves none.
+gds:
+	@mkdir -p build/layout
+	@rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null > build/layout/int1.log 2>&1 \
+	  || { tail -20 build/layout/int1.log; exit 1; }
+	@test -s $(GDS) || { tail -20 build/layout/int1.log; echo "make gds: no $(GDS)"; exit 1; }
+
+layout: gds
+	signoff run signoff/int1.toml
+
+# ---- the datasheet's plots from the last runs ------------------------------
+plots: gds
+	klayout -zz -r doc/plots/layout.py -rd gds=$(GDS) -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/int1_layout.png
+
 # ---- not built yet: listed in signoff/pending ------------------------------
-sndr layout:
+sndr:
 	@echo "make $@: not built yet (signoff/pending)"; exit 1
 
 # ---- tests and sign-off ----------------------------------------------------
@@ -47,7 +65,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -46,7 +46,7 @@ rs1p   xint1.sump       sweepn {1/(fclk*1.5p)}
 vsweepn sweepn vtp   0
 rs1n   xint1.sumn       sweepp {1/(fclk*1.5p)}
 vsweepp sweepp vtp   0
-rr1    xint1.xota.cmc   r1     {1/(fclk*0.2p)}
+rr1    xint1.xota_cmc   r1     {1/(fclk*0.2p)}
 br1    r1     0      v = v(vbcm) - v(vcm) + (v(outp) + v(outn))/2
 
 .control
@@ -67,14 +67,25 @@ if abs(offset_n) gt 0.01
 end
 
 * out from balance on either side, one input raised at a time
-dc vsweepn 0 10m 25u
+* Every point of these sweeps ends in gmin stepping, so they are short: fine
+* steps to 2 mV, where the gain at the swing's edge is read, then coarse
+* ones to 10 mV, where the gain is below 50 dB at every corner.
+dc vsweepn 0 2m 25u
 let vin = v(xint1.sumn) - v(xint1.sump)
 let vout = v(outp) - v(outn)
 wrdata transfer_neg.txt vin vout
-dc vsweepp 0 10m 25u
+dc vsweepn 2.25m 10m 250u
+let vin = v(xint1.sumn) - v(xint1.sump)
+let vout = v(outp) - v(outn)
+wrdata transfer_neg_far.txt vin vout
+dc vsweepp 0 2m 25u
 let vin = v(xint1.sumn) - v(xint1.sump)
 let vout = v(outp) - v(outn)
 wrdata transfer_pos.txt vin vout
+dc vsweepp 2.25m 10m 250u
+let vin = v(xint1.sumn) - v(xint1.sump)
+let vout = v(outp) - v(outn)
+wrdata transfer_pos_far.txt vin vout
 .endc
 
 .end

@@ -49,7 +49,7 @@ vhold  xint1.sump       vtp    0
 
 * CMFB average, bench only and silent: both Cr to the output common mode
 * less VCM - VBCM (see ota1_loop)
-rr1    xint1.xota.cmc   r1     {1/(fclk*0.2p)} noisy=0
+rr1    xint1.xota_cmc   r1     {1/(fclk*0.2p)} noisy=0
 br1    r1     0      v = v(vbcm) - v(vcm) + (v(outp) + v(outn))/2
 
 .control

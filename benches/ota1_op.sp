@@ -43,7 +43,7 @@ xint1  vdd 0 inp inn refp refn vcm vtp outp outn p1 p1b p1d p1db p2 p2b p2d p2db
 * common mode less VCM - VBCM (see ota1_loop)
 rs1p   xint1.sump       vtp    {1/(fclk*1.5p)}
 rs1n   xint1.sumn       vtp    {1/(fclk*1.5p)}
-rr1    xint1.xota.cmc   r1     {1/(fclk*0.2p)}
+rr1    xint1.xota_cmc   r1     {1/(fclk*0.2p)}
 br1    r1     0      v = v(vbcm) - v(vcm) + (v(outp) + v(outn))/2
 
 .control
@@ -60,66 +60,14 @@ if abs(offset_n) gt 0.01
   quit 1
 end
 
-* |Vds| - |Vdsat| of each device; the stacked sinks by their upper device,
-* since the lower one runs in triode by design
-let tail = abs(@m.xint1.xota.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint1.xota.xtail.msky130_fd_pr__pfet_01v8[vdsat])
-let tailc = abs(@m.xint1.xota.xtailc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint1.xota.xtailc.msky130_fd_pr__pfet_01v8[vdsat])
-let inp = abs(@m.xint1.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let inn = abs(@m.xint1.xota.xinn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xota.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sinkp = abs(@m.xint1.xota.xsinkp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xota.xsinkp.msky130_fd_pr__nfet_01v8[vdsat])
-let sinkn = abs(@m.xint1.xota.xsinkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xota.xsinkn.msky130_fd_pr__nfet_01v8[vdsat])
-let casnp = abs(@m.xint1.xota.xcasnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xota.xcasnp.msky130_fd_pr__nfet_01v8[vdsat])
-let casnn = abs(@m.xint1.xota.xcasnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint1.xota.xcasnn.msky130_fd_pr__nfet_01v8[vdsat])
-let caspp = abs(@m.xint1.xota.xcaspp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint1.xota.xcaspp.msky130_fd_pr__pfet_01v8[vdsat])
-let caspn = abs(@m.xint1.xota.xcaspn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint1.xota.xcaspn.msky130_fd_pr__pfet_01v8[vdsat])
-let topp = abs(@m.xint1.xota.xtopp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint1.xota.xtopp.msky130_fd_pr__pfet_01v8[vdsat])
-let topn = abs(@m.xint1.xota.xtopn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xint1.xota.xtopn.msky130_fd_pr__pfet_01v8[vdsat])
+* every device's Vds and Vdsat; measure.op finds ota1's by their nets
+set width=200
+show m : vds vdsat > show.txt
 
-let tail_margin_v = tail
-if tailc lt tail_margin_v
-  let tail_margin_v = tailc
-end
-let pair_margin_v = inp
-if inn lt pair_margin_v
-  let pair_margin_v = inn
-end
-let sink_margin_v = sinkp
-if sinkn lt sink_margin_v
-  let sink_margin_v = sinkn
-end
-let casn_margin_v = casnp
-if casnn lt casn_margin_v
-  let casn_margin_v = casnn
-end
-let casp_margin_v = caspp
-if caspn lt casp_margin_v
-  let casp_margin_v = caspn
-end
-let top_margin_v = topp
-if topn lt top_margin_v
-  let top_margin_v = topn
-end
-let out_margin_v = sink_margin_v
-if casn_margin_v lt out_margin_v
-  let out_margin_v = casn_margin_v
-end
-if casp_margin_v lt out_margin_v
-  let out_margin_v = casp_margin_v
-end
-if top_margin_v lt out_margin_v
-  let out_margin_v = top_margin_v
-end
 let vtp_v = v(vtp)
-let tail_v = v(xint1.xota.tail)
+let tail_v = v(xint1.xota_tail)
 let supply_ua = -i(vdd) * 1e6
 
-echo "tail_margin_v = $&tail_margin_v"
-echo "pair_margin_v = $&pair_margin_v"
-echo "sink_margin_v = $&sink_margin_v"
-echo "casn_margin_v = $&casn_margin_v"
-echo "casp_margin_v = $&casp_margin_v"
-echo "top_margin_v = $&top_margin_v"
-echo "out_margin_v = $&out_margin_v"
 echo "vtp_v = $&vtp_v"
 echo "tail_v = $&tail_v"
 echo "supply_ua = $&supply_ua"

@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# layout.py  PNG of int1's layout for the datasheet
+# ----------------------------------------------------------------------------
+# Run by `make plots`: klayout -zz -r doc/plots/layout.py -rd gds=... -rd lyp=... -rd png=...
+import sys
+
+import pya
+
+WIDTH_PX = 1000
+
+for name in ("gds", "lyp", "png"):
+    if name not in globals():
+        sys.exit(f"layout.py: -rd {name}=... is missing")
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+
+box = view.active_cellview().cell.dbbox()
+height_px = max(200, int(WIDTH_PX * box.height() / box.width()))
+view.save_image(png, WIDTH_PX, height_px)
+print(f"{png}: {box.width():.1f} x {box.height():.1f} um")
