@@ -10,7 +10,8 @@
 #   west   the Cs1/Ci1 array: 18 units of 0.5 pF (cap_mim_m3_1, 15.66 um)
 #          in 3 columns x 7 rows, the centre row and a ring around all
 #          dummies (5 x 9 units, plates of every dummy tied to VSS)
-#   middle eight vertical met4 trunks, one per array net
+#   middle eight vertical met4 trunks, one per array net, and four VSS
+#          shield trunks between the quiet (sum, top) and moving ones
 #   east   ota1, its INP/INN/OUTP/OUTN on its west edge facing the trunks
 #   south  the switches, p side west of the trunks' axis and n side
 #          mirrored east of it, each in its own guard ring (p+ tap to VSS,
@@ -27,10 +28,21 @@
 #      T N T        point-symmetric by itself next to the other 3-unit group;
 #      P S P        this is the closest it gets.
 #      N P N
-# Each unit is wired the same way: one met4 stub from the top plate and one
-# from the bottom-plate contact run into the channel on the side facing the
-# centre row and cross all four met3 buses there; a via3 lands on the unit's
-# own net. The bottom half is the top half mirrored, with p and n swapped.
+# Each unit is wired the same way: one met4 stub from the top plate into the
+# channel on one side and one from the bottom-plate contact into the channel
+# on the other; each stops at its own met3 track, where a via3 lands. The
+# top plates carry the quiet nets (sump sumn topp topn), the bottom plates
+# the ones that move in P2 (botp botn OUTP OUTN), so a channel's quiet and
+# moving tracks, and its p and n quiet tracks, are kept apart by VSS shield
+# tracks, and so are the trunks; met4 VSS lines in the column gaps screen
+# each bottom-plate contact from the next unit's top plate. The bottom half
+# is the top half mirrored, with p and n swapped.
+#
+# Magic's extraction puts about 22.3 fF between the plates of every unit on
+# top of the MIM device: it counts the generator's met4 top plate, which lies
+# wholly inside capm, as met4 over met3 (capm's plane is not between them in
+# its plane order). On silicon capm screens it; the same on every unit, it
+# leaves Cs/Ci alone.
 
 set int1_out build/layout/int1.gds
 
@@ -1031,22 +1043,66 @@ array set int1_plates {
     Csp {topp botp}  Cip {sump OUTP}
     Csn {topn botn}  Cin {sumn OUTN}
 }
-# buses of each channel, nearest to its row first
+# Channels. The channel south of row j (between rows j and j-1) is named j.
+# Each holds five met3 tracks on one grid centred in the channel, slot 0
+# nearest row j: 2 x 1.27 + 5 x 0.4 + 4 x 0.4 = 6.14 um. A slot holds a net,
+# a VSS shield or nothing ({}). Every top plate (met4, a quiet net: sump
+# sumn topp topn) and every bottom plate (met3, a moving one: botp botn OUTP
+# OUTN) of a row leaves on opposite sides, so a channel holds the tops of
+# one row and the bottoms of the other, or one kind only; quiet and moving
+# tracks are split by a VSS shield, and so are the p and n quiet tracks.
+# Channel 2 carries sumn and topn nearest row 2, whose plates there are
+# 2 x OUTN and 1 x botn, so what they add goes to Ci and Cs as 2 : 1 and
+# leaves Cs/Ci alone. The south half is the mirror image with p and n
+# swapped: channel 1-j is channel j reversed.
 array set int1_chan {
-     3 {sump OUTP sumn OUTN}
-     2 {sumn OUTN topn botn}
-     1 {topp botp sump OUTP}
-    -1 {topn botn sumn OUTN}
-    -2 {sump OUTP topp botp}
-    -3 {sumn OUTN sump OUTP}
+     4 {{}   sumn VSS  sump VSS}
+     3 {OUTP {}   OUTN {}   botn}
+     2 {sumn topn VSS  OUTP botp}
+     1 {VSS  topp sump {}   {}}
 }
-# vertical met4 trunks east of the array, west to east, mirrored about AXIS
-set int1_trunks {botp topp sump OUTP OUTN sumn topn botn}
+array set int1_pn {sump sumn sumn sump topp topn topn topp botp botn botn botp OUTP OUTN OUTN OUTP}
+foreach j {4 3 2 1} {
+    set m {}
+    foreach n [lreverse $int1_chan($j)] {
+        lappend m [expr {[info exists int1_pn($n)] ? $int1_pn($n) : $n}]
+    }
+    set int1_chan([expr {1 - $j}]) $m
+}
+# direction (n or s) of the top-plate stubs and of the bottom-plate stubs of
+# each core row; the south rows are the mirror image
+array set int1_dir {3 {n s} 2 {s n} 1 {s n} -1 {n s} -2 {n s} -3 {s n}}
+
+# vertical met4 trunks east of the array, mirrored about AXIS. The axis and
+# ota1's place are those of the former eight-trunk row (pitch 1.6, width 1.0),
+# and so are OUTP and OUTN, whose ports sit on their trunks.
 set XT0 [expr {$AX + 2*$PX + $UHW + 1.5}]
 set TW 1.0
 set TP 1.6
-proc trunk_x {net} { return [expr {$::XT0 + $::TP * [lsearch $::int1_trunks $net]}] }
 set AXIS [expr {$XT0 + 3*$TP + $TW + ($TP - $TW)/2.0}]
+# west of the axis, from the axis out: net and width; VSS is a shield, so
+# the quiet pair (sump topp) is fenced off from OUTP and botp
+set int1_tlist {OUTP 1.0 VSS 0.35 sump 0.6 topp 0.6 VSS 0.35 botp 0.6}
+set TG 0.45                 ;# gap between trunks
+array set int1_tx {}
+set int1_shields {}
+set x [expr {$AXIS - ($TP - $TW)/2.0}]
+foreach {net w} $int1_tlist {
+    set x1 [expr {$x - $w}]
+    set m1 [expr {2*$AXIS - $x}]; set m2 [expr {2*$AXIS - $x1}]
+    if {$net eq "VSS"} {
+        lappend int1_shields [list $x1 $x] [list $m1 $m2]
+    } else {
+        set int1_tx($net) [list $x1 $x]
+        set int1_tx($int1_pn($net)) [list $m1 $m2]
+    }
+    set x [expr {$x1 - $TG}]
+}
+proc trunk_c {net} { return [expr {([lindex $::int1_tx($net) 0] + [lindex $::int1_tx($net) 1]) / 2.0}] }
+proc trunk_w {net} { return [expr {[lindex $::int1_tx($net) 1] - [lindex $::int1_tx($net) 0]}] }
+# tracks go down to met2 at XDROP, west of every trunk, and pass under the
+# other trunks on met2 (a quarter of met3's overlap capacitance to met4)
+set XDROP [expr {$x + $TG - 0.77}]
 
 # ota1's lower-left: its input pins centred on the array's centre row
 array set int1_op {}
@@ -1055,25 +1111,24 @@ set OX [expr {$XT0 + 8*$TP - ($TP - $TW) + 2.0}]
 set OY [expr {$AY - ([lindex $int1_op(INP) 1] + [lindex $int1_op(INN) 3]) / 2.0}]
 
 # ---- capacitor array -----------------------------------------------------------
-set BUSW 0.6                ;# met3 bus width
-set BUSP 1.0                ;# bus pitch
-set BUS0 1.25               ;# bottom plate edge to the first bus (capm.2b, capm.11)
-set STUB_END [expr {$UHH + $BUS0 + 3*$BUSP + $BUSW}]
+set BUSW 0.4                ;# met3 track width
+set BUSP 0.8                ;# track pitch
+set BUS0 1.27               ;# plate edge to slot 0 (capm.11: 1.34 from capm, 0.2 inside the plate)
+set NSLOT 5                 ;# slots a channel
 set TSX1 -1.03              ;# top-plate stub, x relative to the unit centre
 set TSX2 -0.43
 set BSX1 8.26               ;# bottom-plate stub (under the contact strip)
 set BSX2 8.74
+set VIA3W 0.32              ;# via3 onto a track: the kit's smallest, inside the track
 
-# bus k of the channel of row j: {y1 y2}
-proc bus_y {j k} {
-    if {$j > 0} {
-        set t [expr {[ucy $j] - $::UHH - $::BUS0 - $k * $::BUSP}]
-        return [list [expr {$t - $::BUSW}] $t]
-    }
-    set b [expr {[ucy $j] + $::UHH + $::BUS0 + $k * $::BUSP}]
-    return [list $b [expr {$b + $::BUSW}]]
+# slot k (counted from the upper row) of channel c: {y1 y2}
+proc track_y {c k} {
+    set t [expr {[ucy $c] - $::UHH - $::BUS0 - $k * $::BUSP}]
+    return [list [expr {$t - $::BUSW}] $t]
 }
 
+# west end of each track, from the stubs that land on it
+array set trk_x1 {}
 array set gidx {Csp 0 Cip 0 Csn 0 Cin 0}
 array set gname {Csp cs%dp Cip ci%dp Csn cs%dn Cin ci%dn}
 for {set j -4} {$j <= 4} {incr j} {
@@ -1093,15 +1148,22 @@ for {set j -4} {$j <= 4} {incr j} {
             int1_rect metal4 [expr {$x + 6.5}] [expr {$y - 2.0}] [expr {$x + 8.5}] [expr {$y + 2.0}]
             continue
         }
-        # stubs towards the centre row, across the whole channel
-        set s [expr {$j > 0 ? -1 : 1}]
-        set tnet [lindex $int1_plates($g) 0]
-        set bnet [lindex $int1_plates($g) 1]
-        foreach net [list $tnet $bnet] sx1 [list $TSX1 $BSX1] sx2 [list $TSX2 $BSX2] from {7.5 7.8} {
-            int1_rect metal4 [expr {$x + $sx1}] [expr {$y + $s*$from}] [expr {$x + $sx2}] [expr {$y + $s*$STUB_END}]
-            set k [lsearch $int1_chan($j) $net]
-            lassign [bus_y $j $k] b1 b2
-            int1_via via3 [expr {$x + ($sx1 + $sx2)/2.0}] [expr {($b1 + $b2)/2.0}]
+        # one met4 stub from the top plate and one from the bottom-plate
+        # contact, on opposite sides; each stops at the far edge of its own
+        # track, so it crosses only the slots between its row and that track
+        foreach net $int1_plates($g) dir $int1_dir($j) sx1 [list $TSX1 $BSX1] sx2 [list $TSX2 $BSX2] from {7.5 7.8} {
+            set s [expr {$dir eq "n" ? 1 : -1}]
+            set c [expr {$s > 0 ? $j + 1 : $j}]
+            set k [lsearch -exact $int1_chan($c) $net]
+            if {$k < 0} { error "int1: $net of row $j has no track in channel $c" }
+            # the slot counted from this unit's side of the channel
+            set kk [expr {$s < 0 ? $k : $NSLOT - 1 - $k}]
+            set send [expr {$UHH + $BUS0 + $kk*$BUSP + $BUSW}]
+            int1_rect metal4 [expr {$x + $sx1}] [expr {$y + $s*$from}] [expr {$x + $sx2}] [expr {$y + $s*$send}]
+            lassign [track_y $c $k] b1 b2
+            int1_via via3 [expr {$x + ($sx1 + $sx2)/2.0}] [expr {($b1 + $b2)/2.0}] $VIA3W $VIA3W
+            set key $c,$k
+            if {![info exists trk_x1($key)] || $x + $sx1 < $trk_x1($key)} { set trk_x1($key) [expr {$x + $sx1}] }
         }
     }
 }
@@ -1117,19 +1179,51 @@ foreach j {-4 0 4} {
 foreach i {-2 2} {
     int1_rect metal4 [expr {[ucx $i] + $TSX1}] [expr {[ucy -4]}] [expr {[ucx $i] + $TSX2}] [expr {[ucy 4]}]
 }
+# met4 VSS shields in the column gaps: each unit's bottom-plate contact strip
+# (east edge) would otherwise face its east neighbour's top plate 1.9 um
+# away, about 0.6 fF a pair. Tied by via3 to the dummy rows' met3 ties.
+set CSX1 [expr {$UHW + 0.48}]
+set CSX2 [expr {$CSX1 + 0.3}]
+for {set i -2} {$i < 2} {incr i} {
+    set x1 [expr {[ucx $i] + $CSX1}]; set x2 [expr {[ucx $i] + $CSX2}]
+    int1_rect metal4 $x1 [ucy -4] $x2 [ucy 4]
+    foreach j {-4 0 4} { int1_via via3 [expr {($x1 + $x2)/2.0}] [ucy $j] $VIA3W $VIA3W }
+}
 
-# buses: from west of the west column's stubs to the net's trunk
-set BUSX1 [expr {[ucx -1] + $TSX1 - 0.6}]
+# tracks: met3 from west of their first stub to XDROP, met2 on to the net's
+# trunk (via2 + via3 up into it). The VSS shields run from the west dummy
+# column's met4 strap (via3 there and on the east one) and go on in met2
+# under the trunks as far as their neighbours.
 array set tr_top {}
 array set tr_bot {}
-foreach j {3 2 1 -1 -2 -3} {
-    foreach net $int1_chan($j) k {0 1 2 3} {
-        lassign [bus_y $j $k] b1 b2
-        set xt [trunk_x $net]
-        int1_rect metal3 $BUSX1 $b1 [expr {$xt + $TW}] $b2
-        int1_via via3 [expr {$xt + $TW/2.0}] [expr {($b1 + $b2)/2.0}]
-        if {![info exists tr_top($net)] || $b2 > $tr_top($net)} { set tr_top($net) $b2 }
-        if {![info exists tr_bot($net)] || $b1 < $tr_bot($net)} { set tr_bot($net) $b1 }
+foreach c {4 3 2 1 0 -1 -2 -3} {
+    set xend 0
+    foreach net $int1_chan($c) {
+        if {$net ni {{} VSS}} { set xend [expr {max($xend, [trunk_c $net] + 0.3)}] }
+    }
+    set k 0
+    foreach net $int1_chan($c) {
+        lassign [track_y $c $k] b1 b2
+        set ym [expr {($b1 + $b2)/2.0}]
+        if {$net eq "VSS"} {
+            set x1 [expr {[ucx -2] + $TSX1 - 0.3}]
+            set x2 $xend
+            foreach i {-2 2} { int1_via via3 [expr {[ucx $i] + ($TSX1 + $TSX2)/2.0}] $ym $VIA3W $VIA3W }
+        } elseif {$net ne {}} {
+            set x1 [expr {$trk_x1($c,$k) - 0.3}]
+            set x2 [trunk_c $net]
+            int1_via via2 $x2 $ym 0.3 0.3
+            int1_via via3 $x2 $ym $VIA3W $VIA3W
+            int1_rect metal3 [expr {$x2 - 0.3}] [expr {$ym - 0.225}] [expr {$x2 + 0.3}] [expr {$ym + 0.225}]
+            if {![info exists tr_top($net)] || $b2 > $tr_top($net)} { set tr_top($net) $b2 }
+            if {![info exists tr_bot($net)] || $b1 < $tr_bot($net)} { set tr_bot($net) $b1 }
+        }
+        if {$net ne {}} {
+            int1_rect metal3 $x1 $b1 [expr {$XDROP + 0.2}] $b2
+            int1_via via2 $XDROP $ym 0.3 0.3
+            int1_rect metal2 [expr {$XDROP - 0.15}] $b1 [expr {$x2 + 0.15}] $b2
+        }
+        incr k
     }
 }
 
@@ -1247,10 +1341,10 @@ foreach {a b} {botp botn topp topn sump sumn} {
 }
 foreach net {botp topp sump botn topn sumn} {
     set r [string range $net 0 2]
-    set xt [trunk_x $net]
-    set xc [expr {$xt + $TW/2.0}]
+    lassign $int1_tx($net) xt xt2
+    set xc [trunk_c $net]
     set yr [ymid $Y_SIG($r)]
-    int1_rect metal4 $xt [expr {$yr - 0.25}] [expr {$xt + $TW}] $tr_top($net)
+    int1_rect metal4 $xt [expr {$yr - 0.25}] $xt2 $tr_top($net)
     int1_rect metal3 [expr {$xc - 0.3}] [expr {$yr - 0.25}] [expr {$xc + 0.3}] [expr {$yr + 0.25}]
     int1_via via3 $xc $yr
     int1_via via2 $xc $yr
@@ -1323,22 +1417,40 @@ foreach side {p n} {
 
 # ---- trunks, ota1 connections, OUTP/OUTN ports ----------------------------------
 foreach net {OUTP OUTN} {
-    set xt [trunk_x $net]
+    lassign $int1_tx($net) xt xt2
     set ytop [expr {[ucy 4] + $UHH}]
-    int1_rect metal4 $xt $tr_bot($net) [expr {$xt + $TW}] $ytop
-    int1_pin $net metal4 $xt [expr {$ytop - 2.0}] [expr {$xt + $TW}] $ytop
+    int1_rect metal4 $xt $tr_bot($net) $xt2 $ytop
+    int1_pin $net metal4 $xt [expr {$ytop - 2.0}] $xt2 $ytop
 }
-# array nets to ota1's west pins: met3 at the pin's height. In int1.spice
-# ota1's INP is sumn and its INN is sump.
+# array nets to ota1's west pins: met2 at the pin's height under the trunks
+# east of the net's own, met3 into the pin. In int1.spice ota1's INP is sumn
+# and its INN is sump.
 foreach {net pin} {sump INN sumn INP OUTP OUTP OUTN OUTN} {
     lassign $int1_op($pin) x1 y1 x2 y2
     set y [expr {$OY + ($y1 + $y2)/2.0}]
-    set xc [expr {[trunk_x $net] + $TW/2.0}]
-    int1_rect metal3 [expr {$xc - 0.3}] [expr {$y - 0.5}] [expr {$OX + $x2}] [expr {$y + 0.5}]
-    int1_via via3 $xc $y
-    if {$y > $tr_top($net)} { int1_rect metal4 [expr {$xc - $TW/2.0}] $tr_top($net) [expr {$xc + $TW/2.0}] [expr {$y + 0.3}] }
-    if {$y < $tr_bot($net)} { int1_rect metal4 [expr {$xc - $TW/2.0}] [expr {$y - 0.3}] [expr {$xc + $TW/2.0}] $tr_bot($net) }
+    set xc [trunk_c $net]
+    set hw [expr {[trunk_w $net]/2.0}]
+    int1_via via3 $xc $y $VIA3W $VIA3W
+    int1_via via2 $xc $y 0.3 0.3
+    int1_rect metal3 [expr {$xc - 0.3}] [expr {$y - 0.225}] [expr {$xc + 0.3}] [expr {$y + 0.225}]
+    int1_rect metal2 [expr {$xc - 0.15}] [expr {$y - 0.2}] [expr {$OX - 0.35}] [expr {$y + 0.2}]
+    int1_via via2 [expr {$OX - 0.5}] $y 0.3 0.3
+    int1_rect metal3 [expr {$OX - 0.7}] [expr {$y - 0.5}] [expr {$OX + $x2}] [expr {$y + 0.5}]
+    if {$y > $tr_top($net)} { int1_rect metal4 [expr {$xc - $hw}] $tr_top($net) [expr {$xc + $hw}] [expr {$y + 0.3}] }
+    if {$y < $tr_bot($net)} { int1_rect metal4 [expr {$xc - $hw}] [expr {$y - 0.3}] [expr {$xc + $hw}] $tr_bot($net) }
 }
+# VSS shield trunks, over the length of the quiet trunks beside them, tied by
+# a met3 strap at the centre row to its east dummy
+set ysh2 [expr {max($tr_top(sump), $tr_top(topp)) + 1.0}]
+set ysh1 34.0
+set xs2 0
+foreach sh $int1_shields {
+    lassign $sh x1 x2
+    int1_rect metal4 $x1 $ysh1 $x2 $ysh2
+    int1_via via3 [expr {($x1 + $x2)/2.0}] $AY $VIA3W $VIA3W
+    set xs2 [expr {max($xs2, $x2)}]
+}
+int1_rect metal3 [expr {[ucx 2] + $UHW - 0.1}] [expr {$AY - 0.5}] [expr {$xs2 + 0.2}] [expr {$AY + 0.5}]
 
 # ---- ota1 ---------------------------------------------------------------------
 select clear

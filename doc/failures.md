@@ -115,3 +115,63 @@ attempt, the same design with 35 uA output branches (Id/Is 1.43), gave 52.7 dB a
 settling, but cut ota1's DM margin to 64.8 degrees at ff_cold and its output devices' headroom to
 0.036 V at ss_cold, below the ota1_headroom row's 0.05 V. It was not taken for the same beta reason,
 and mod_dc at ss_cold and ff_cold, mod_sweep and the mismatch runs were not made on it.
+
+## 15. Latch-up rule broken across ota1's folding sinks
+
+The first DRC of ota1's layout (`signoff run` of a scratch configuration holding ota1 alone) gave
+105 LU.2 markers. The folding-sink fingers are 57 um long, so most of their diffusion lay more than
+15 um from a substrate tap. A p-tap strip about 1 um wide now runs between every pair of sink
+stacks, and n-tap strips split the top sources and the PMOS blocks. The strips break the shared
+VSS diffusion between stacks, which costs a little area.
+
+## 16. Layout dummies counted as devices by LVS
+
+Dummy transistors with source tied to drain but the gate on another net were compared as devices,
+and LVS reported more devices in the layout than in the schematic. LVS drops a dummy only when all
+its terminals are on one net. Every dummy now has gate, source and drain on one net (VSS, VDD, or
+the pair's tail for the input pair's dummies, which sit on their own diffusion).
+
+## 17. Capacitor array buses too near the bottom plates
+
+The first DRC of the array gave 48 capm.2b_a markers in KLayout and 204 capm.11 markers in Magic.
+The met3 channel buses were 0.5 um from the MIM bottom plates, where the rules ask 1.2 um from the
+bottom plate and 1.34 um from the capacitor layer. The first bus is now 1.25 um from the plate and
+the row pitch went from 21.0 to 22.2 um.
+
+## 18. ota1's outline drawn at the wrong scale inside int1
+
+ota1's boundary came out 100 x 125 um in int1 and 400 x 500 um in one standalone run, where it is
+200 x 250 um. The procedure reads its box back from Magic, whose units depend on the caller's snap
+setting. ota1 is now drawn at Magic's default snap, before int1 switches to internal units, and the
+GDS bounding box was checked after the change.
+
+## 19. Unequal coupling between the sampling plates of the two sides
+
+The first extraction of int1 gave 91.9 fF between topp and botp and 95.4 fF between topn and botn,
+because the p-side trunks were one row shorter than the n-side ones. Each p/n trunk pair now has the
+same height, for 93.7 and 95.4 fF (`signoff extract signoff/int1.toml`).
+
+## 20. ota1_dc took 9.5 minutes a corner on the extracted integrator
+
+`signoff run signoff/int1.toml` spent 569 s on ota1_dc, because every point of its 401-point sweeps
+ends in gmin stepping (803 notes in the run's log at tt). The schematic does the same, but with a
+quarter of the devices it cost less than a minute. Newton failed from point to point with optran
+off, itl2 at 500 and rshunt at 1e12 alike, in scratch runs of the tt deck. The sweeps now take
+25 uV steps to 2 mV, where the gain at the swing's edge is read, and 250 uV steps to 10 mV. At
+ff_cold the run takes 1 min 44 s and gives 68.18 dB at balance and 65.28 dB at the edge, as before.
+
+## 21. int1's gain a1 1.3% high on the extracted layout
+
+`signoff sim signoff/sdm.toml int1_step --corner ss_cold` on the first extraction stopped on its own
+step check: the down step was 0.6072 V against 0.6 V +/- 1%. Each unit's two met4 stubs crossed all
+four met3 buses of its channel, and the trunks ran side by side, so each sum node coupled about
+10 fF to its own side's Cs bottom plate (which adds to Cs) and 11 fF to the other side's output
+(which subtracts from Ci). The extracted a1 was 0.5066 and 0.5071 on the two sides. The array now
+sends top plates (quiet nets) and bottom plates (moving nets) into opposite channels, each stub
+stops at its own track, VSS tracks and met4 lines shield quiet from moving wires, and the trunks
+cross on met2. The same run then gave steps of -0.6019 and +0.6017 V (schematic -0.6029 and
++0.6028 V), and the extracted a1 is 0.5004 and 0.5003. About 22 fF between the plates of every unit
+remains in the extraction: Magic counts the generator's met4 top plate, which lies wholly inside
+capm, as met4 over met3 (a lone unit gives 22.3 fF, a bare met4 rectangle of that size 21.7 fF). It
+is the same on every unit, so it leaves a1 alone, but it makes Cs and Ci about 4.5% larger in every
+extracted simulation than on silicon.
