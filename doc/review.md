@@ -3,6 +3,8 @@
 The plan's review (doc/design_review.rst) found eleven faults, R1 to R11, and a second reading added
 C1. The table below gives, for each, the test or run that shows it in the current design and its
 state. Figures are from the schematic unless marked otherwise, and name the run that made them.
+Since int1 is drawn, every bench that holds it simulates its extraction with the other blocks as
+schematics; such figures are marked extracted.
 `signoff sim B --corner C` stands for `signoff sim signoff/sdm.toml B --corner C`.
 
 | # | finding | shown by | state |
@@ -14,7 +16,7 @@ state. Figures are from the schematic unless marked otherwise, and name the run 
 | R5 | frozen loop benches float or step silently | `ota1_loop`, `ota2_loop`: switched-capacitor average paths, a 10 mV operating-point check that stops the run, DC gain from the OTA's own transfer; without the averaging paths the run printed an error and no figures (tt, once, outside CI) | closed, with one difference from the plan: the operating point may use gmin and source stepping (never a transient operating point), because Newton alone does not converge for the bias block from a zero start |
 | R6 | the hold phase is an unmeasured loop | `ota1_loop`, `ota2_loop` in the P1 state (rows *_hold_*_pm, 45 degrees) | closed |
 | R7 | a final value taken at the end of P2 passes a slow OTA | `int1_step` (final value after 1 us of P2, last exit from 0.6 mV, step within 0.6 V +/- 1%); `tests/test_settle.py` (18 ns exponential) | closed for the measurement; the planted slow OTA (a third of ota1's current) is not built yet |
-| R8 | kick plus a step from the swing's edge rails ota1 | `int1_step` at four corners, steps of both signs from about +/-1.08 V differential | closed |
+| R8 | kick plus a step from the swing's edge rails ota1 | `int1_step` at four corners, steps of both signs from about +/-1.08 V differential, with the kick printed (kick_v) | closed: at ss_cold the kick takes x1 0.506 V differential past its start on the schematic and 0.462 V on the extraction (`signoff sim int1_step --corner ss_cold`, with and without `--schematic`) |
 | R9 | the model cannot fail against int1 at a whole phase | the model bench (shortened windows) | not built yet (signoff/pending: model) |
 | R10 | start-up can read 0 cycles for a stuck common mode | `startup` (256 cycles, final from the last 64, output and input common modes, VTP range, D toggling); `tests/test_measure.py` | closed for the bench; the planted start-up cases (IBIAS at zero, RP/RN never closing, ota1 tail halved) are not built yet |
 | R11 | flicker of the folding sinks | `ota1_noise` at four corners (row ota1_flicker, 6.5 uV from 20 Hz to 20 kHz, estimate from .noise) | closed for ota1's budget; the model's SNDR at ss_hot waits for the model |
@@ -54,3 +56,19 @@ stay where they were. tgate_ron and comp hold no resistor or capacitor of the ki
 at each crossing equal those at the locked corner of the same devices, supply and temperature. The
 clock generator's delay capacitors move its gaps and widths the safe way at both ends (1.41 ns at
 ff_highrc_cold against 1.14 ns at ff_cold, P2 93.8 ns at ss_lowrc_cold against 93.2 ns at ss_cold).
+
+## What the extraction of int1 added
+
+`signoff extract signoff/int1.toml` gives each sum node about 65 fF to VSS and 9 fF to VDD (sump;
+sumn has 0.8 fF to VDD), 25 fF to its own side's Cs top plate, which is the same node in P2, and
+9.5 fF to the other sum node, mostly where ota1's two input lines run side by side. The schematic
+had carried 15 fF per sum node as an estimate. Coupling from a sum node to any plate that moves in
+P2, other than its own integrating capacitor's, is at most 1.0 fF, so the extracted a1 is 0.5004 and
+0.5003 on the two sides. Each output carries about 88 fF to VSS against the 55 fF estimate, and
+Magic books about 22 fF between the plates of every MIM unit (doc/failures.md 21).
+
+The redistribution kick did not grow with it. At ss_cold, `signoff sim int1_step --corner ss_cold`
+printed a kick of 0.506 V differential past x1's start on the schematic (`--schematic`, a peak of
+1.588 V) and 0.462 V on the extraction. The extraction also loads the outputs more and makes every
+plate about 4.5% larger, which likely outweighs the sum node's own parasitic; no run separated the
+two. Settling there went from 46.3 ns to 52.0 ns.
