@@ -18,19 +18,20 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS     := build/layout/int1.gds
 
-.PHONY: size sim sndr gds layout plots test pytest signoff clean
+.PHONY: size sim sndr gds layout extract plots test pytest signoff clean
 
 # ---- gm/Id partial-slewing sizing ------------------------------------------
 size:
 	$(PYTHON) -m sizing --fs $(FS) --osr $(OSR) --sqndr $(SQNDR) --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
 
-# ---- whole modulator on transistors ----------------------------------------
-sim:
+# ---- whole modulator on transistors, int1 extracted --------------------------
+sim: extract
 	@mkdir -p $(SIMDIR)
 	@{ echo "* mod_sim at $(CORNER), $(VDD) V, $(TEMP) C"; \
 	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(CORNER)"; \
 	  echo ".temp $(TEMP)"; \
-	  for cell in $(CELLS); do echo ".include $(CURDIR)/ip/$$cell.spice"; done; \
+	  for cell in $(filter-out int1,$(CELLS)); do echo ".include $(CURDIR)/ip/$$cell.spice"; done; \
+	  echo ".include $(CURDIR)/build/extracted/int1.spice"; \
 	  echo ".include $(CURDIR)/benches/mod_sim.sp"; \
 	  echo ".param vdd=$(VDD) vref=0.8 vin=$(VIN) amp=$(AMP) fin=$(FIN)"; \
 	  echo ".end"; } > $(SIMDIR)/run.sp
@@ -50,6 +51,9 @@ gds:
 
 layout: gds
 	signoff run signoff/int1.toml
+
+extract: gds
+	signoff extract signoff/int1.toml int1
 
 # ---- the datasheet's plots from the last runs ------------------------------
 plots: gds

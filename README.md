@@ -23,55 +23,86 @@ feedback, so the bit density follows the input exactly.
 
 ## 2. Results
 
-The table gives each row of the specification with its worst figure over the corners that it
-runs at. It comes from `signoff run signoff/sdm.toml` as `.ci/run` ran it on a clean clone of
-commit 70490e0 (verdict SIGNOFF OPEN, 17.8 minutes on 8 cores). Every transistor figure is from the
-schematic with estimated wire loads, since no block is drawn yet. Rows with no figure are parts not
-built yet, listed in `signoff/pending`.
+The tables give each row with its worst figure over the corners that it runs at. They come from
+`signoff run signoff/sdm.toml` and `signoff run signoff/int1.toml` as `.ci/run` ran them on a clean
+clone of commit bc47a48 with an empty HOME (verdicts SIGNOFF OPEN and SIGNOFF PASS, 26.9 minutes on
+8 cores). int1 is drawn: every bench that holds it, directly or through the whole modulator,
+simulates its extracted netlist (capacitance only) with the other blocks as schematics, marked
+"extracted int1" below. signoff itself labels such a mixed netlist as schematic, because bias and
+the other blocks are not drawn. Rows with no figure are parts not built yet, listed in
+`signoff/pending`.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| ota1_dc_gain | >= 55 dB | 68.1 dB | ff_cold | schematic |
-| int1_settle | <= 90 ns | 47.4 ns | ss_cold | schematic |
-| ota1_dm_pm, ota1_cm_pm | >= 60 deg | 75.3, 73.4 deg | ff_cold | schematic |
-| ota2_dm_pm, ota2_cm_pm | >= 60 deg | 73.9, 76.6 deg | ff_cold | schematic |
-| ota1_hold_dm_pm, ota1_hold_cm_pm | >= 45 deg | 69.2, 68.4 deg | ff_cold | schematic |
-| ota2_hold_dm_pm, ota2_hold_cm_pm | >= 45 deg | 68.4, 65.9 deg | ss_cold | schematic |
+| ota1_dc_gain | >= 55 dB | 68.2 dB | ff_cold | extracted int1 |
+| int1_settle | <= 90 ns | 56.9 ns | ss_hot | extracted int1 |
+| ota1_dm_pm, ota1_cm_pm | >= 60 deg | 72.1, 72.5 deg | ff_cold | extracted int1 |
+| ota2_dm_pm, ota2_cm_pm | >= 60 deg | 73.9, 76.6 deg | ff_cold | extracted int1, schematic int2 |
+| ota1_hold_dm_pm, ota1_hold_cm_pm | >= 45 deg | 65.6, 68.0 deg | ff_cold | extracted int1 |
+| ota2_hold_dm_pm, ota2_hold_cm_pm | >= 45 deg | 68.4, 65.9 deg | ss_cold | extracted int1, schematic int2 |
 | comp_resolve | <= 4 ns | 1.31 ns | ss_cold | schematic |
-| bit_mean | 0.625 +/- 0.01 | 0.6211 | ff_cold | schematic |
-| bit_mean_mismatch (5 seeds) | 0.625 +/- 0.01 | 0.6289 | tt | schematic |
-| dc_transfer_neg, _zero, _pos | 0.25, 0.5, 0.75 +/- 0.01 | 0.25, 0.5, 0.75 | tt | schematic |
-| startup | <= 32 cycles | 19 cycles | ss_hot | schematic |
-| power | <= 2.4 mW | 0.687 mW | tt | schematic |
+| bit_mean | 0.625 +/- 0.01 | 0.625 | all four | extracted int1 |
+| bit_mean_mismatch (5 seeds) | 0.625 +/- 0.01 | 0.6289 | tt | extracted int1, with mismatch |
+| dc_transfer_neg, _zero, _pos | 0.25, 0.5, 0.75 +/- 0.01 | 0.25, 0.5039, 0.75 | tt | extracted int1 |
+| startup | <= 32 cycles | 19 cycles | ss_hot, ss_cold | extracted int1 |
+| power | <= 2.4 mW | 0.689 mW | tt | extracted int1 |
 | sizing_gbw, sizing_sr | <= 15 % | 11.0, 2.4 % | | calculation |
 | model_sndr, model_int1, model_int1_icarus | | not built yet | | model |
 | decim_* | | not built yet | | logic |
 
-The project holds further rows of its own, from the plan's budgets and the review.
+The project holds further rows of its own, from the plan's budgets, the review and int1's layout.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
+| int1_area | <= 100000 um2 | 88128 um2 (309.2 x 285.0 um) | | layout |
+| int1_cin_match | <= 0.1 % | 0.035 % | ff_cold | extracted int1 alone, p/n input capacitance in P1 |
 | ref_source_hd3 | <= -95 dBc | -99.6 dBc | | calculation, ideal loop with 20 Ohm per reference pin |
 | switch_ron_sample | <= 1000 Ohm | 860 Ohm | ss_cold | schematic |
 | switch_ron_top, _refp, _refn | <= 300 Ohm | 280, 276, 276 Ohm | ss_hot | schematic |
-| ota1_gain_edge | >= 50 dB | 35.0 dB, missed | ss_hot | schematic |
-| ota1_headroom | >= 0.05 V | 0.064 V | ss_cold | schematic |
-| ota1_flicker | <= 6.5 uV | 6.41 uV | ss_hot | schematic, estimate from .noise |
+| ota1_gain_edge | >= 50 dB | 35.1 dB, missed | ss_hot | extracted int1 |
+| ota1_headroom | >= 0.05 V | 0.063 V | ss_cold | extracted int1 |
+| ota1_flicker | <= 6.5 uV | 6.41 uV | ss_hot | extracted int1, estimate from .noise |
 | clock_gap12, clock_gap21 | >= 1 ns | 1.14, 1.15 ns | ff_cold | schematic |
 | clock_p2_width | >= 92 ns | 93.2 ns | ss_cold | schematic |
 
-## 3. Tools
-
-The project needs ngspice, the sky130A kit under `PDK_ROOT` and the sign-off command `signoff`, which
-judges every row of the specification at its corners. Only a run whose last line reads
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+The planted layout fault (the array's channel slots counted one short, which leaves plates open) is
+caught by LVS. The two planted schematic faults, ota1's inputs swapped in int1 and ota1's folding
+sinks as single long devices, patch schematics that the simulated extraction no longer reads. Both
+stop ota1_loop with no value, which signoff counts as no catch, and they stay listed in
 `signoff/pending`.
 
-## 4. Use
+## 3. Layout
+
+int1 (ota1 with its CMFB, the Cs1/Ci1 array and the switches) is drawn by one Magic script,
+`layout/int1.tcl`, from the kit's own device generators placed and wired by coordinates. The
+capacitor array is in the west: 18 units of 0.5 pF (Cs 3 and Ci 6 per side) in a common-centroid
+pattern, every group's centroid on the array's centre, inside a ring of dummies with a dummy row
+across the centre (27 dummies). Top plates carry only the sum nodes and the Cs top plates, bottom
+plates only the moving nets, and the two kinds leave each unit on opposite sides into channels
+shielded by VSS tracks, so that no moving plate but its own Ci plate couples more than 1.0 fF into a
+sum node. ota1 sits in the east with its input pair common-centroid, its folding sinks, top sources
+and cascodes interdigitated with dummies, and guard rings and taps around its NMOS and PMOS groups.
+The switches and the ports are along the south edge.
+
+![int1 layout](doc/int1_layout.png)
+
+`doc/int1_layout.png` is written by `make plots` (`doc/plots/layout.py`). `signoff extract
+signoff/int1.toml` gives each sum node 71 to 74 fF to the supplies, and a1 from its capacitances is
+0.5004 and 0.5003 on the two sides. `doc/review.md` says what the extraction added to the redistribution kick.
+
+## 4. Tools
+
+The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under `PDK_ROOT` and the
+sign-off command `signoff`, which judges every row of the specification at its corners and checks
+int1's layout (DRC in KLayout and Magic, LVS in Netgen, extraction in Magic). Only a run whose last
+line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
+in `signoff/pending`.
+
+## 5. Use
 
 The first command installs what the project uses and passes the tests. The second runs the whole
-modulator on transistors at a chosen process, supply and temperature, and prints the bit mean, the
-power and the peak of the first integrator's output.
+modulator on transistors at a chosen process, supply and temperature, with int1 extracted, and
+prints the bit mean, the power and the peak of the first integrator's output.
 
 ```
 .ci/run
@@ -84,4 +115,6 @@ capacitor draws a signal-dependent charge from them, and 200 Ohm would raise the
 -79 dBc at -6 dBFS (ideal loop, `python3 -m model.refload --ohm 200`).
 
 `make sim` takes `VIN` (differential DC input, default 0.2 V), `AMP` and `FIN` (a differential sine)
-as well. `make size FS=5.12e6 OSR=128 SQNDR=100` prints the sizing of both OTAs.
+as well. `make size FS=5.12e6 OSR=128 SQNDR=100` prints the sizing of both OTAs. `make layout` draws
+int1 into `build/layout/int1.gds` and runs its DRC, LVS and extraction through
+`signoff run signoff/int1.toml`; `make extract` writes the extracted netlist that `make sim` uses.
