@@ -68,8 +68,9 @@ end
 
 * out from balance on either side, one input raised at a time
 * Every point of these sweeps ends in gmin stepping, so they are short: fine
-* steps to 2 mV, where the gain at the swing's edge is read, then coarse
-* ones to 10 mV, where the gain is below 50 dB at every corner.
+* steps to 2 mV, where the gain is high, then coarse ones to 10 mV, where it
+* is at most 35 dB at every corner. At ss_hot the output reaches the swing's
+* edge (1.1 V) only at 2.25 mV, the first coarse point.
 dc vsweepn 0 2m 25u
 let vin = v(xint1.sumn) - v(xint1.sump)
 let vout = v(outp) - v(outn)
