@@ -157,8 +157,10 @@ same height, for 93.7 and 95.4 fF (`signoff extract signoff/int1.toml`).
 ends in gmin stepping (803 notes in the run's log at tt). The schematic does the same, but with a
 quarter of the devices it cost less than a minute. Newton failed from point to point with optran
 off, itl2 at 500 and rshunt at 1e12 alike, in scratch runs of the tt deck. The sweeps now take
-25 uV steps to 2 mV, where the gain at the swing's edge is read, and 250 uV steps to 10 mV. At
-ff_cold the run takes 1 min 44 s and gives 68.18 dB at balance and 65.28 dB at the edge, as before.
+25 uV steps to 2 mV, where the gain is high, and 250 uV steps to 10 mV, where it is at most 35 dB.
+At ff_cold the run takes 1 min 44 s and gives 68.18 dB at balance and 65.28 dB at the edge, as
+before. At ss_hot the edge falls on the first coarse point (2.25 mV) and reads 35.05 dB, against
+35.0 dB from the whole fine sweep on the schematic.
 
 ## 21. int1's gain a1 1.3% high on the extracted layout
 
