@@ -25,14 +25,13 @@ feedback, so the bit density follows the input exactly.
 
 The tables give each row with its worst figure over the corners that it runs at. They come from
 `signoff run signoff/sdm.toml` and `signoff run signoff/int1.toml` as `.ci/run` ran them on a clean
-clone of commit fad1624 with an empty HOME (verdicts SIGNOFF OPEN and SIGNOFF PASS, 38.4 minutes on
-8 cores, 204 CPU minutes). The same run on commit bc47a48 gave the same figures in 26.9 minutes and
-134 CPU minutes; the commits between the two change only the README, the wording of one pending row
-and `make sim`, so the difference came from the machine. int1 is drawn: every bench that holds it,
-directly or through the whole modulator, simulates its extracted netlist (capacitance only) with the
-other blocks as schematics, marked "extracted int1" below. signoff itself labels such a mixed
-netlist as schematic, because bias and the other blocks are not drawn. Rows with no figure are parts
-not built yet, listed in `signoff/pending`.
+clone of commit 2953e77 with an empty HOME (verdicts SIGNOFF OPEN and SIGNOFF PASS, 29.3 minutes on
+8 cores, 153 CPU minutes). Earlier runs of the same benches on bc47a48 and fad1624 gave the same
+figures in 26.9 and 38.4 minutes, as the machine's load varied. int1 is drawn: every bench that
+holds it, directly or through the whole modulator, simulates its extracted netlist (capacitance
+only) with the other blocks as schematics, marked "extracted int1" below. signoff itself labels such
+a mixed netlist as schematic, because bias and the other blocks are not drawn. Rows with no figure
+are parts not built yet, listed in `signoff/pending`.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
