@@ -1,0 +1,127 @@
+// ----------------------------------------------------------------------------
+// sdm_integrator.sv  switched-capacitor integrator with finite OTA
+// ----------------------------------------------------------------------------
+// Equation numbers are those of "gm/Id-based optimal slew rate and GBW of OTAs
+// in DT sigma-delta modulators", section II. P1 (clk high) samples the input;
+// the falling edge starts P2, which moves x from x0 toward its final value
+// and stops at the end of the window. x is the value at the end of the
+// window, available from the start of P2. STAGE picks int1's or int2's
+// figures.
+
+`timescale 1ns / 1ps
+
+module sdm_integrator #(
+  parameter int STAGE = 1
+) (
+  input  logic clk,
+  input  real  in,
+  input  real  fb,
+  input  real  window,
+  output real  x
+);
+  import sdm_params::*;
+
+  localparam real STEP       = 0.05e-9;
+  localparam int  ITERATIONS = 6;
+  localparam int  GAIN       = 0;
+  localparam int  RISE       = 1;
+  localparam int  FALL       = 2;
+
+  real sample;
+
+  // ---- curves against output level ---------------------------------------
+  function automatic real point(int curve, int level);
+    case (curve)
+      GAIN:    return gain_db[STAGE][level];
+      RISE:    return sr_rise[STAGE][level];
+      default: return sr_fall[STAGE][level];
+    endcase
+  endfunction
+
+  // linear between levels, the end values beyond the ends
+  function automatic real curve_at(int curve, real level);
+    real position = (level - LEVEL_FIRST) / LEVEL_STEP;
+    int  lower;
+    real weight;
+    if (position <= 0.0) return point(curve, 0);
+    if (position >= LEVELS - 1) return point(curve, LEVELS - 1);
+    lower  = $rtoi(position);
+    weight = position - lower;
+    return (1.0 - weight) * point(curve, lower) + weight * point(curve, lower + 1);
+  endfunction
+
+  function automatic real open_loop_gain(real level);
+    return 10.0 ** (curve_at(GAIN, level) / 20.0);
+  endfunction
+
+  function automatic real limit(real level);
+    if (level > clip[STAGE]) return clip[STAGE];
+    if (level < -clip[STAGE]) return -clip[STAGE];
+    return level;
+  endfunction
+
+  // ---- final value with finite gain --------------------------------------
+  // Charge on the summing node, at -x/A, with Ci, Cp and then Cs on it:
+  //   xf (1 + (1 + a + r)/A(xf)) = x0 (1 + (1 + r)/A(x0)) + a (in - fb)
+  // From x0 = 0 with r = 0 this is the gain a A/(1 + a + A) of (4). A
+  // depends on xf, so the root is found by a few fixed-point steps.
+  function automatic real final_value(real start, real step);
+    real a     = cs[STAGE] / ci[STAGE];
+    real r     = cp[STAGE] / ci[STAGE];
+    real held  = start * (1.0 + (1.0 + r) / open_loop_gain(start)) + step;
+    real value = start + step;
+    for (int iteration = 0; iteration < ITERATIONS; iteration++)
+      value = held / (1.0 + (1.0 + a + r) / open_loop_gain(value));
+    return limit(value);
+  endfunction
+
+  // ---- one time step of the settling waveform ----------------------------
+  // Linear while |xf - v|/tau is within the slew rate at v, (1) and (3);
+  // slewing at SR(v) otherwise, (2). A step that crosses from slewing into
+  // the linear region is split at the crossing, where |xf - v| = SR tau.
+  function automatic real advance(real level, real target, real span, real decay);
+    real error     = target - level;
+    real rate      = (error > 0.0) ? curve_at(RISE, level) : curve_at(FALL, level);
+    real linear    = rate * tau[STAGE];
+    real direction = (error > 0.0) ? 1.0 : -1.0;
+    real slewing;
+
+    if (direction * error <= linear)
+      return limit(target - error * decay);
+    slewing = (direction * error - linear) / rate;
+    if (slewing >= span)
+      return limit(level + direction * rate * span);
+    return limit(target - direction * linear * $exp(-(span - slewing) / tau[STAGE]));
+  endfunction
+
+  // ---- the integrating phase ---------------------------------------------
+  function automatic real integrate(real start, real input_sample, real feedback, real span);
+    real a      = cs[STAGE] / ci[STAGE];
+    real target = final_value(start, a * (input_sample - feedback));
+    real level;
+    real settling;
+    real rest;
+    real decay;
+    int  steps;
+
+    // held until the transfer starts
+    if (span < delay[STAGE]) return start;
+
+    // redistribution kick the wrong way, Vdrop of (1) and (2)
+    level = limit(start - drop[STAGE] * (target - start));
+
+    settling = span - delay[STAGE];
+    steps    = $rtoi(settling / STEP);
+    rest     = settling - steps * STEP;
+    decay    = $exp(-STEP / tau[STAGE]);
+    for (int index = 0; index < steps && level != target; index++)
+      level = advance(level, target, STEP, decay);
+    if (rest > 0.0 && level != target)
+      level = advance(level, target, rest, $exp(-rest / tau[STAGE]));
+    return level;
+  endfunction
+
+  always @(posedge clk) sample <= in;
+  always @(negedge clk) x <= integrate(x, sample, fb, window);
+
+endmodule

@@ -1,0 +1,130 @@
+# ----------------------------------------------------------------------------
+# test_characterise.py  the model's block figures from known waveforms
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from model import bench, characterise as ch
+
+
+# ---- gain against output -----------------------------------------------------
+
+def test_gain_curve_of_a_tanh_transfer():
+    # vout = 1.5 tanh(vin / 1.5 mV): slope 1000 at balance, known at every level
+    vin = np.linspace(-10e-3, 10e-3, 2001)
+    vout = 1.5 * np.tanh(vin / 1.5e-3)
+    gain_db, clip = ch.gain_curve(vin, vout)
+    expected = 20 * np.log10(1000 * (1 - (ch.LEVELS / 1.5) ** 2).clip(1e-9))
+    middle = np.abs(ch.LEVELS) <= 1.2
+    assert np.allclose(gain_db[middle], expected[middle], atol=0.1)
+    assert clip == pytest.approx(1.5, abs=1e-3)
+
+
+def test_gain_curve_refuses_a_falling_transfer():
+    vin = np.linspace(-1e-3, 1e-3, 101)
+    with pytest.raises(ch.CharacteriseError):
+        ch.gain_curve(vin, -1000 * vin)
+
+
+# ---- settling segments -------------------------------------------------------
+
+def synthetic_part(start, final, drop, delay, tau, rate, window=95e-9):
+    time = np.arange(-2e-9, window, 0.05e-9)
+    value = np.where(time < 0, start, ch.settle(np.maximum(time, 0), start, final, drop, delay, tau, rate, rate))
+    return {"start": start, "end": final, "step": final - start, "time": time, "value": value, "window": window}
+
+
+@pytest.mark.parametrize("start, final", [(0.3, -0.3), (-0.3, 0.3)])
+def test_fit_recovers_a_known_step(start, final):
+    part = synthetic_part(start, final, drop=0.8, delay=1e-9, tau=4e-9, rate=50e6)
+    fit = ch.fit_segment(part)
+    assert fit["drop"] == pytest.approx(0.8, rel=0.02)
+    assert fit["rate"] == pytest.approx(50e6, rel=0.02)
+    assert fit["tau"] == pytest.approx(4e-9, rel=0.05)
+    assert fit["direction"] == ("fall" if final < start else "rise")
+
+
+def test_fit_tells_a_slower_slew_from_a_faster_one():
+    slow = ch.fit_segment(synthetic_part(0.3, -0.3, 0.8, 1e-9, 4e-9, 25e6))
+    fast = ch.fit_segment(synthetic_part(0.3, -0.3, 0.8, 1e-9, 4e-9, 50e6))
+    assert fast["rate"] / slow["rate"] == pytest.approx(2.0, rel=0.03)
+
+
+def test_fit_needs_a_kick():
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_segment(synthetic_part(0.3, -0.3, 0.0, 1e-9, 4e-9, 50e6))
+
+
+def test_slew_curves_keep_rise_and_fall_apart():
+    # rising steps at 30 V/us, falling at 60 V/us, in either order
+    rising = synthetic_part(-0.3, 0.3, 0.8, 1e-9, 4e-9, 30e6)
+    falling = synthetic_part(0.3, -0.3, 0.8, 1e-9, 4e-9, 60e6)
+    for parts in ([rising, falling], [falling, rising]):
+        rise, fall = ch.slew_curves(parts)
+        centre = np.flatnonzero(np.abs(ch.LEVELS) < 1e-9)[0]
+        assert rise[centre] == pytest.approx(30e6, rel=0.03)
+        assert fall[centre] == pytest.approx(60e6, rel=0.03)
+        assert rise[0] == rise[1] and fall[-1] == fall[-2]
+
+
+def test_phases_from_clock_edges():
+    time = np.arange(0, 1e-6, 0.1e-9)
+    period = 195.3125e-9
+    phase = time % period
+    # P1 in the first half, P2 from 2 ns after it to 2 ns before the next, P2D 1 ns later
+    p1 = (phase > 2e-9) & (phase < period / 2)
+    p2 = (phase > period / 2 + 2e-9) & (phase < period - 2e-9)
+    p2d = (phase > period / 2 + 3e-9) & (phase < period - 1e-9)
+    columns = {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(p1)": 1.8 * p1, "v(p2)": 1.8 * p2,
+               "v(p2d)": 1.8 * p2d}
+    found = ch.phases(columns)
+    assert len(found) == 5
+    rise, fall, p1_rise, p1_fall, p2d_rise = found[0]
+    assert fall - rise == pytest.approx(period / 2 - 4e-9, abs=0.2e-9)
+    assert rise - p1_fall == pytest.approx(2e-9, abs=0.2e-9)
+    assert p1_fall - p1_rise == pytest.approx(period / 2 - 2e-9, abs=0.2e-9)
+    assert p2d_rise - rise == pytest.approx(1e-9, abs=0.2e-9)
+
+
+# ---- decks and printed figures ---------------------------------------------
+
+def test_compose_takes_a_change_once_only(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    text = ch.compose("comp.sp", header, "cells.spice", [(r"vd=1m$", "vd=10m")])
+    assert "vd=10m" in text and ".include cells.spice" in text and ".include ../ip" not in text
+    with pytest.raises(ch.CharacteriseError):
+        ch.compose("comp.sp", header, "cells.spice", [(r"no such line", "x")])
+
+
+def test_printed_figures():
+    assert ch.printed("t_resolve_ns = 1.25\n", "t_resolve_ns") == 1.25
+    for text in ("", "t_resolve_ns = fast\n", "t_resolve_ns = 1\nt_resolve_ns = 2\n"):
+        with pytest.raises(ch.CharacteriseError):
+            ch.printed(text, "t_resolve_ns")
+
+
+def test_densities_from_band_integrals():
+    # 6 uV rms of white noise over 20 Hz to 20 kHz is 42.5 nV/rtHz; 6 uV of 1/f noise over three decades
+    thermal, flicker = ch.band_densities(6e-6, 6e-6)
+    assert math.sqrt(thermal) == pytest.approx(42.47e-9, rel=1e-3)
+    assert flicker == pytest.approx(36e-12 / math.log(1000))
+    thermal, flicker = ch.band_densities(12e-6, 3e-6)
+    assert math.sqrt(thermal) == pytest.approx(84.95e-9, rel=1e-3)
+    assert flicker == pytest.approx(9e-12 / math.log(1000))
+
+
+# ---- the worst int1 error --------------------------------------------------
+
+@pytest.mark.parametrize("values", [(0.4720, 0.4900), (0.4900, 0.4720)])
+def test_int1_errors_pick_the_worst(monkeypatch, values):
+    compared = {("down", 10): (10e-9, 1.0), ("down", "whole"): (95e-9, 0.4800)}
+    model = {"down_10": 1.0, "down_whole": values[0]}
+    monkeypatch.setattr(bench.sim, "int1", lambda params, sequences, simulator, folder: model)
+    worst, errors = bench.int1_errors({}, compared, 0.0, "verilator", None)
+    assert worst == pytest.approx(100 * abs(values[0] - 0.48) / 0.6)
+    model["down_whole"] = values[1]
+    worst, _ = bench.int1_errors({}, compared, 0.0, "verilator", None)
+    assert worst == pytest.approx(100 * abs(values[1] - 0.48) / 0.6)
