@@ -13,6 +13,7 @@ AMP     ?= 0
 FIN     ?= 1k
 CELLS   := $(shell $(PYTHON) -c "import tomllib; print(*tomllib.load(open('signoff/sdm.toml', 'rb'))['library']['cells'])")
 SIMDIR  := build/sim/$(CORNER)_$(VDD)_$(TEMP)
+SNDRDIR := build/sndr/$(CORNER)_$(VDD)_$(TEMP)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -59,9 +60,22 @@ extract: gds
 plots: gds
 	klayout -zz -r doc/plots/layout.py -rd gds=$(GDS) -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/int1_layout.png
 
-# ---- not built yet: listed in signoff/pending ------------------------------
-sndr:
-	@echo "make $@: not built yet (signoff/pending)"; exit 1
+# ---- the behavioural model with this corner's block figures ----------------
+# The blocks are characterised at CORNER, VDD and TEMP (int1 extracted), then
+# the model runs in Verilator; the spectrum and the level sweep are its own.
+sndr: extract
+	@mkdir -p $(SNDRDIR)
+	@{ echo "* sndr at $(CORNER), $(VDD) V, $(TEMP) C"; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(CORNER)"; \
+	  echo ".temp $(TEMP)"; \
+	  echo ".param vdd=$(VDD) vref=0.8"; } > $(SNDRDIR)/header.spice
+	@cat $(foreach cell,$(filter-out int1,$(CELLS)),ip/$(cell).spice) build/extracted/int1.spice > $(SNDRDIR)/cells.spice
+	$(PYTHON) -m model.bench --header $(SNDRDIR)/header.spice --netlist $(SNDRDIR)/cells.spice \
+	  --folder $(SNDRDIR) --vdd $(VDD) --temp $(TEMP) \
+	  --spectrum $(SNDRDIR)/spectrum.csv --sweep $(SNDRDIR)/sweep.csv > $(SNDRDIR)/model.log \
+	  || { cat $(SNDRDIR)/model.log; exit 1; }
+	@grep -E '^(sndr_[0-9]+k_db|x1_peak_v|int1_err_pct) =' $(SNDRDIR)/model.log
+	@grep -E '^sndr_db =' $(SNDRDIR)/model.log
 
 # ---- tests and sign-off ----------------------------------------------------
 test: pytest signoff

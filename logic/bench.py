@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from model import loop
+from model import loop, sim
 
 from . import RTL, LogicError, figures, folder, run
 
@@ -18,10 +18,15 @@ SEED      = 1            # Verilator's draw for the registers' start values
 SOURCES   = (RTL / "sinc3.sv", RTL / "sinc3_tb.sv")
 
 
-def ideal_bits(path, length=LENGTH):
-    """length + loop.WARMUP bits of the ideal loop at -6 dBFS, written as 0 and 1."""
+def model_bits(path, length=LENGTH):
+    """length bits of the SystemVerilog model at -6 dBFS, written as 0 and 1.
+
+    The model runs with model/ideal.params: the ideal loop with its kT/C noise at 125 C."""
     bin_index = loop.coherent_bin(TONE_HZ, length)
-    bits, _ = loop.run(loop.sine(AMPLITUDE, bin_index, length))
+    try:
+        bits, _ = sim.sdm(sim.IDEAL, AMPLITUDE, bin_index, length, folder=Path(path).parent / "model")
+    except sim.SimulationError as error:
+        raise LogicError(f"the model's bitstream: {error}") from None
     text = "".join("1" if bit > 0 else "0" for bit in bits)
     lines = [text[start:start + LINE_BITS] for start in range(0, len(text), LINE_BITS)]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -43,11 +48,11 @@ def simulate(binary, bits, where):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m logic.bench")
-    parser.add_argument("--bits", help="bitstream file, 0 and 1 characters (default: the ideal loop's)")
+    parser.add_argument("--bits", help="bitstream file, 0 and 1 characters (default: the model's)")
     args = parser.parse_args(argv)
     where = folder("bench")
     try:
-        bits = args.bits or ideal_bits(where / "ideal_bits.txt")
+        bits = args.bits or model_bits(where / "model_bits.txt")
         output, result = simulate(build(where), bits, where)
     except LogicError as error:
         print(f"error: {error}", file=sys.stderr)

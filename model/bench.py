@@ -2,6 +2,7 @@
 # bench.py  the model at one corner: SNDR and int1 agreement
 # ----------------------------------------------------------------------------
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ OSR = 128
 AMPLITUDE = 0.4           # V differential peak, -6 dBFS of Vref = 0.8 V
 TONES_HZ = (1e3, 5e3, 15e3)
 STEP_V = 0.6
+SWEEP_DBFS = tuple(range(-96, 1, 6))
 
 
 def sequences(windows, start):
@@ -45,6 +47,31 @@ def tones(params, folder, length=LENGTH, amplitude=AMPLITUDE, frequencies=TONES_
     return results, peaks
 
 
+def write_spectrum(params, folder, path, frequency=TONES_HZ[0], length=LENGTH, amplitude=AMPLITUDE):
+    """Hann-windowed power spectrum of one tone, dB against full scale, one line a bin up to fs/2."""
+    bin_index = loop.coherent_bin(frequency, length)
+    bits, _ = sim.sdm(params, amplitude, bin_index, length, seed=1, folder=folder)
+    power = sndr.spectrum(bits)
+    # a full-scale sine of the +/-1 stream, Hann-windowed, peaks at (length / 4)^2
+    reference = (length / 4) ** 2
+    with open(path, "w") as handle:
+        handle.write("frequency_hz,power_dbfs\n")
+        for index in range(1, len(power)):
+            handle.write(f"{index * loop.FS / length:.3f},{10 * math.log10(max(power[index], 1e-30) / reference):.3f}\n")
+    return sndr.measure(bits, bin_index, OSR)["sndr_db"]
+
+
+def write_sweep(params, folder, path, levels=SWEEP_DBFS, frequency=TONES_HZ[0], length=LENGTH):
+    """SNDR against input level, dBFS of Vref (0 dBFS is 0.8 V peak differential)."""
+    bin_index = loop.coherent_bin(frequency, length)
+    with open(path, "w") as handle:
+        handle.write("level_dbfs,sndr_db\n")
+        for level in levels:
+            amplitude = loop.VREF * 10 ** (level / 20)
+            bits, _ = sim.sdm(params, amplitude, bin_index, length, seed=1, folder=folder)
+            handle.write(f"{level},{sndr.measure(bits, bin_index, OSR)['sndr_db']:.2f}\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.bench")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -52,6 +79,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
+    parser.add_argument("--spectrum", help="also write the spectrum of the first tone to this CSV file")
+    parser.add_argument("--sweep", help="also write SNDR against input level to this CSV file")
     args = parser.parse_args(argv)
     if None in (args.header, args.netlist, args.folder, args.vdd, args.temp):
         print("error: header, netlist, folder, vdd and temp are needed (signoff sets them)", file=sys.stderr)
@@ -65,6 +94,10 @@ def main(argv=None):
         worst, errors = int1_errors(params, compared, start, "verilator", folder / "verilator")
         worst_icarus, _ = int1_errors(params, compared, start, "icarus", folder / "icarus")
         results, peaks = tones(params, folder / "verilator")
+        if args.spectrum:
+            write_spectrum(params, folder / "verilator", args.spectrum)
+        if args.sweep:
+            write_sweep(params, folder / "verilator", args.sweep)
     except (characterise.CharacteriseError, sim.SimulationError, sndr.BitstreamError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

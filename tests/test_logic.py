@@ -15,7 +15,6 @@ import logic
 from logic import bench, reset
 
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
-SHORT = 72 * 128         # bits of the short run, with loop.WARMUP more: 72 words
 
 
 def read(name):
@@ -76,11 +75,11 @@ def built(tmp_path_factory):
     return bench.build(where), where
 
 
-def test_ideal_loop_words_match(built):
+def test_model_words_match(built):
     binary, where = built
-    bits = bench.ideal_bits(where / "short.txt", SHORT)
+    bits = bench.model_bits(where / "model_bits.txt")
     _, result = bench.simulate(binary, bits, where)
-    assert result == {"failures": 0, "words_checked": 72 - 3}
+    assert result == {"failures": 0, "words_checked": bench.LENGTH // 128 - 3}
 
 
 @pytest.mark.parametrize("name", ["bits_short.txt", "bits_non_binary.txt", "no_such_file.txt"])
