@@ -177,3 +177,60 @@ remains in the extraction: Magic counts the generator's met4 top plate, which li
 capm, as met4 over met3 (a lone unit gives 22.3 fF, a bare met4 rectangle of that size 21.7 fF). It
 is the same on every unit, so it leaves a1 alone, but it makes Cs and Ci about 4.5% larger in every
 extracted simulation than on silicon.
+
+## 22. The model's OTA noise referred through the wrong gain
+
+The first run of the `model` bench at tt gave 74.9 dB SNDR. The model added ota1's sampled thermal
+noise at the input scaled by (1 + a + r)/a, the noise gain that the output shows during P2, which
+put 42 uV in the band. At the end of P2 the summing node carries the OTA's noise vn, so Cs leaves
+with Cs vn of charge and Ci keeps a vn: the stored error is vn referred to the input, and the
+(1 + a + r) vn of the output is not stored. With that factor gone, the same tt characterisation
+gives 82.1, 82.4 and 81.9 dB at 1, 5 and 15 kHz (model, tests/test_model.py holds the variance).
+
+## 23. The model's int1 misses the extraction in the cut windows (open)
+
+`signoff sim` of the `model` bench at tt compares the model's int1 with the extracted int1 on
+model_steps.sp's two 0.6 V steps from the swing's edges (cycles 7 and 13), with the integrating
+window cut to 10, 20 and 40 ns and whole. Once the model starts from the transistors' own start
+(x1 leaves the warm-up 6 mV from zero), the whole window agrees within 0.11% and 0.20%, and 40 ns
+within 1.0% and 0.8%. The cut windows of 10 and 20 ns miss by up to 21%.
+
+The extracted steps show why. After the redistribution kick the centre steps (cycles 1 and 2) slew at
+about 50 V/us throughout, but a step from the edge kicks both outputs to within 0.1 V of their rails,
+and then slews at 35 to 44 V/us for the next 20 ns while the folding nodes (1 pF each) recover.
+The output level alone does not set that rate: at 1.3 V the 0.36 V edge step (cycle 5) slews at
+44 V/us and the 0.6 V one (cycle 7) at 36 V/us. A model with one slew rate per output level and
+direction, as equation (2) of the partial-slewing paper has it, cannot hold both. Three attempts,
+each scored on the tt run's own waveforms:
+
+1. Slew rate from the centre steps alone (constant), kick clipped at the DC clip level (1.52 V
+   from ota1_dc at tt): 27.6% worst, at 20 ns. A DC sweep of ota1's output current with its input
+   overdriven by 0.3 V (a deck that was then dropped) gave 44.8 uA, flat within 0.5% to +/-1.0 V and
+   within 7% to +/-1.5 V, so the slower edge slewing is not a static current limit.
+2. Slew rate against output level and direction, the median slope of the fitted steps (cycles 1,
+   2, 5, 6, 11, 12) at each 0.1 V level, kick clipped at the DC clip level: 21.4% at 10 ns. This
+   is the model as built.
+3. As 2, with the kick limited at 1.6 V (where the transient's own kick stops) in place of the DC
+   clip: 9.2% at 10 ns; with no limit, 12.1% at 20 ns. No characterisation step reaches that level
+   without being one of the compared steps, so the limit would be a fit to the compared data, and
+   it was not kept.
+
+model_int1 and model_int1_icarus stay pending with the CI's worst figure. The end-of-phase value
+over the whole window, which is what the loop integrates, agrees within 0.2%.
+
+## 24. The decimator's router slow to clear its last violations
+
+In the first runs of `python3 -m flow.run`, with a 160 um die (61% used), the detailed router needed
+slow extra passes to clear its last violations and took up to 160 s. A 180 um die with one site of
+placement padding on each side of every cell routes in about 44 s with none left.
+
+## 25. The decimator's clock period read as picoseconds in synthesis
+
+The stock flow takes the synthesis clock target from the constraint file's `-period 195.3125` as
+picoseconds, so abc worked toward a 195 ps clock. `flow/config.mk` sets
+`ABC_CLOCK_PERIOD_IN_PS = 195312`.
+
+## 26. Clock-tree dummy loads in the decimator's parasitics check
+
+`flow/timing.tcl` fails a corner whose report has a loaded driver without parasitics. The clock
+tree's dummy loads, whose outputs have no net, were counted and logged warnings; they are skipped.
