@@ -57,7 +57,7 @@ def compose(bench, header, netlist, changes=()):
     lines = (BENCHES / bench).read_text().splitlines()
     title, body = lines[0], [line for line in lines[1:] if not line.lower().startswith(".include")]
     head = Path(header).read_text().splitlines()
-    text = "\n".join([title, *head[1:], f".include {netlist}", *body]) + "\n"
+    text = "\n".join([title, *head[1:], f".include {Path(netlist).resolve()}", *body]) + "\n"
     for pattern, replacement in changes:
         text, count = re.subn(pattern, replacement, text, flags=re.M)
         if count != 1:

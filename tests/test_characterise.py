@@ -2,6 +2,7 @@
 # test_characterise.py  the model's block figures from known waveforms
 # ----------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -94,7 +95,7 @@ def test_compose_takes_a_change_once_only(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 27\n")
     text = ch.compose("comp.sp", header, "cells.spice", [(r"vd=1m$", "vd=10m")])
-    assert "vd=10m" in text and ".include cells.spice" in text and ".include ../ip" not in text
+    assert "vd=10m" in text and f".include {Path('cells.spice').resolve()}" in text and ".include ../ip" not in text
     with pytest.raises(ch.CharacteriseError):
         ch.compose("comp.sp", header, "cells.spice", [(r"no such line", "x")])
 
