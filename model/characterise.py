@@ -34,6 +34,7 @@ KICK_SPAN = (-2e-9, 6e-9)
 SLEW_AFTER_KICK = 1.5e-9
 SLEW_END_SHARE = 0.25
 FIT_SPAN = 60e-9
+TAU_RANGE = (0.2e-9, 100e-9)
 
 # int2's clip is not simulated: each output is taken to stop 0.2 V from a rail
 INT2_HEADROOM_V = 0.2
@@ -224,14 +225,17 @@ def fit_segment(part):
         model = settle(time[fitted], start, end, drop, delay, tau, rate, rate)
         return float(np.mean((model - value[fitted]) ** 2))
 
-    low, high = 0.2e-9, 30e-9
+    low, high = TAU_RANGE
     for _ in range(40):
         first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
         if residual(first) < residual(second):
             high = second
         else:
             low = first
-    return {"drop": drop, "delay": delay, "rate": rate, "level": level, "tau": (low + high) / 2,
+    tau = (low + high) / 2
+    if not TAU_RANGE[0] * 1.01 < tau < TAU_RANGE[1] * 0.99:
+        raise CharacteriseError(f"the time constant's fit ends at the edge of its range ({1e9 * tau:.2f} ns)")
+    return {"drop": drop, "delay": delay, "rate": rate, "level": level, "tau": tau,
             "direction": "rise" if sign > 0 else "fall"}
 
 

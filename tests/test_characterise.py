@@ -53,6 +53,13 @@ def test_fit_tells_a_slower_slew_from_a_faster_one():
     assert fast["rate"] / slow["rate"] == pytest.approx(2.0, rel=0.03)
 
 
+def test_fit_refuses_a_time_constant_at_the_edge_of_its_range():
+    part = synthetic_part(0.3, -0.3, 0.8, 1e-9, 4e-9, 50e6)
+    part["value"] = np.where(part["time"] > 30e-9, part["value"] + 0.2, part["value"])
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_segment(part)
+
+
 def test_fit_needs_a_kick():
     with pytest.raises(ch.CharacteriseError):
         ch.fit_segment(synthetic_part(0.3, -0.3, 0.0, 1e-9, 4e-9, 50e6))
