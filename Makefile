@@ -57,8 +57,14 @@ extract: gds
 	signoff extract signoff/int1.toml int1
 
 # ---- the datasheet's plots from the last runs ------------------------------
+# The curves come from a finished make sndr run and a finished signoff run.
+SPEC    ?= build/signoff/sdm/spec
+STEPRUN ?= $(SPEC)/int1_step/ss_hot
+LOOPRUN ?= $(SPEC)/ota1_loop/ff_cold
 plots: gds
 	klayout -zz -r doc/plots/layout.py -rd gds=$(GDS) -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/int1_layout.png
+	$(PYTHON) doc/plots/curves.py --sndr $(SNDRDIR) --source "make sndr CORNER=$(CORNER) VDD=$(VDD) TEMP=$(TEMP)"
+	$(PYTHON) doc/plots/curves.py --step $(STEPRUN) --loop $(LOOPRUN) --source "signoff run signoff/sdm.toml"
 
 # ---- the behavioural model with this corner's block figures ----------------
 # The blocks are characterised at CORNER, VDD and TEMP (int1 extracted), then

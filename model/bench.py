@@ -14,7 +14,7 @@ OSR = 128
 AMPLITUDE = 0.4           # V differential peak, -6 dBFS of Vref = 0.8 V
 TONES_HZ = (1e3, 5e3, 15e3)
 STEP_V = 0.6
-SWEEP_DBFS = tuple(range(-96, 1, 6))
+SWEEP_DBFS = (*range(-96, -11, 6), -9, -6, -5, -4, -3, -2, -1, 0)
 
 
 def sequences(windows, start):
