@@ -8,6 +8,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -303,15 +304,33 @@ def mean_fit(fits):
     return {name: float(np.mean([fit[name] for fit in fits])) for name in ("drop", "delay", "tau")}
 
 
+def block_figures(header, netlist, folder):
+    """The short decks, one after another: ota1's transfer, ota2's gain, ota1's noise, the comparator."""
+    gain_db, clip = ota1_transfer(header, netlist, folder)
+    ota2_gain_db = printed(simulate("ota2_loop", compose("ota2_loop.sp", header, netlist), folder), "dc_gain_db")
+    simulate("ota1_noise", compose("ota1_noise.sp", header, netlist), folder)
+    thermal, flicker = noise_densities(str(Path(folder) / "noise_band.txt"), str(netlist))
+    delay_1mv, regeneration = comparator(header, netlist, folder)
+    return {"gain_db": gain_db, "clip": clip, "ota2_gain_db": ota2_gain_db, "thermal": thermal,
+            "flicker": flicker, "delay_1mv": delay_1mv, "regeneration": regeneration}
+
+
 def characterise(header, netlist, folder, vdd, temp):
     """The model's parameters at this corner, and int1's compared values from model_steps."""
     folder = Path(folder)
     params = {"fs": 5.12e6, "vref": 0.8, "vcm": vdd / 2, "ref_ohm": 20.0, "ref_decoupling": 100e-9,
               "temp_k": temp + 273.15}
 
+    # The short decks run beside model_steps, the long one: two ngspice runs at a time.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        short = pool.submit(block_figures, header, netlist, folder)
+        first, second, budget = steps(header, netlist, folder)
+        blocks = short.result()
+    gain_db, clip, ota2_gain_db = blocks["gain_db"], blocks["clip"], blocks["ota2_gain_db"]
+    thermal, flicker = blocks["thermal"], blocks["flicker"]
+    delay_1mv, regeneration = blocks["delay_1mv"], blocks["regeneration"]
+
     # int1: gain, clip and settling
-    gain_db, clip = ota1_transfer(header, netlist, folder)
-    first, second, budget = steps(header, netlist, folder)
     fitted = mean_fit([fit_segment(first[index]) for index in FITTED])
     rise, fall = slew_curves([first[index] for index in FIT_CURVES])
     a = 0.5
@@ -325,8 +344,6 @@ def characterise(header, netlist, folder, vdd, temp):
         params[f"int1_sr_fall_{index}"] = fall[index]
 
     # int2: its largest steps of each sign in the same run, ota2's gain at balance
-    ota2 = simulate("ota2_loop", compose("ota2_loop.sp", header, netlist), folder)
-    ota2_gain_db = printed(ota2, "dc_gain_db")
     largest = [max((part for part in second if math.copysign(1, part["step"]) == sign),
                    key=lambda part: abs(part["step"])) for sign in (1, -1)]
     fits2 = [fit_segment(part) for part in largest]
@@ -341,13 +358,8 @@ def characterise(header, netlist, folder, vdd, temp):
         params[f"int2_sr_rise_{index}"] = rate2["rise"]
         params[f"int2_sr_fall_{index}"] = rate2["fall"]
 
-    # ota1's noise, estimate from .noise
-    simulate("ota1_noise", compose("ota1_noise.sp", header, netlist), folder)
-    thermal, flicker = noise_densities(str(folder / "noise_band.txt"), str(netlist))
+    # ota1's noise, estimate from .noise, and the comparator
     params.update({"ota_thermal_v2hz": thermal, "ota_flicker_v2": flicker})
-
-    # comparator
-    delay_1mv, regeneration = comparator(header, netlist, folder)
     params.update({"comp_offset": COMP_OFFSET_V, "comp_hysteresis": COMP_HYSTERESIS_V,
                    "comp_delay_1mv": delay_1mv, "comp_tau": regeneration, "comp_budget": budget})
 

@@ -234,3 +234,12 @@ picoseconds, so abc worked toward a 195 ps clock. `flow/config.mk` sets
 
 `flow/timing.tcl` fails a corner whose report has a loaded driver without parasitics. The clock
 tree's dummy loads, whose outputs have no net, were counted and logged warnings; they are skipped.
+
+## 27. model_steps with half its warm-up
+
+To shorten the `model` bench, model_steps.sp was tried with 12 warm-up cycles in place of 24
+(`signoff sim` of `model` at tt and ss_hot). The fitted time constant moved from 4.11 to 3.17 ns at
+tt and from 6.09 to 5.39 ns at ss_hot, x1 left the warm-up about 0.9 mV nearer zero (-5.3 against
+-6.2 mV at tt), and the SNDR moved by 0.6 and 1.3 dB. The fit on the centre steps is that sensitive
+to what is still settling, so the warm-up stays at 24 cycles; the bench instead runs its short decks
+beside model_steps, two ngspice runs at a time.
