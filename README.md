@@ -25,13 +25,16 @@ feedback, so the bit density follows the input exactly.
 
 The tables give each row with its worst figure over the corners that it runs at. They come from
 `signoff run signoff/sdm.toml` and `signoff run signoff/int1.toml` as `.ci/run` ran them on a clean
-clone of commit 2953e77 with an empty HOME (verdicts SIGNOFF OPEN and SIGNOFF PASS, 29.3 minutes on
-8 cores, 153 CPU minutes). Earlier runs of the same benches on bc47a48 and fad1624 gave the same
-figures in 26.9 and 38.4 minutes, as the machine's load varied. int1 is drawn: every bench that
-holds it, directly or through the whole modulator, simulates its extracted netlist (capacitance
-only) with the other blocks as schematics, marked "extracted int1" below. signoff itself labels such
-a mixed netlist as schematic, because bias and the other blocks are not drawn. Rows with no figure
-are parts not built yet, listed in `signoff/pending`.
+clone of commit 3396d43 with an empty HOME: pytest passed 198 tests, int1 ended SIGNOFF PASS and sdm
+SIGNOFF OPEN (only rows and faults listed in `signoff/pending` failed), in 54.2 minutes on 8 cores
+and 241 CPU minutes. CI aims at 30 minutes and misses. The rows took 33 minutes, of which the model
+bench's four corners are about 45 CPU minutes, and the planted faults 19 minutes, nearly all of it
+the slow-bias fault's four int1_step runs (4 to 10 minutes each, two at a time).
+
+int1 is drawn: every bench that holds it, directly or through the whole modulator, simulates its
+extracted netlist (capacitance only) with the other blocks as schematics, marked
+"extracted int1" below. signoff itself labels such a mixed netlist as schematic, because bias and
+the other blocks are not drawn.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -48,8 +51,14 @@ are parts not built yet, listed in `signoff/pending`.
 | startup | <= 32 cycles | 19 cycles | ss_hot, ss_cold | extracted int1 |
 | power | <= 2.4 mW | 0.689 mW | tt | extracted int1 |
 | sizing_gbw, sizing_sr | <= 15 % | 11.0, 2.4 % | | calculation |
-| model_sndr, model_int1, model_int1_icarus | | not built yet | | model |
-| decim_* | | not built yet | | logic |
+| model_sndr | >= 80 dB | 75.6 dB, missed (tt 82.0, ss_cold 82.7, ff_cold 82.4) | ss_hot | model with each corner's figures, extracted int1; estimate from .noise |
+| model_sndr_stretch (prints, gates nothing) | >= 88 dB | 75.6 dB, missed | ss_hot | model |
+| model_int1, model_int1_icarus | <= 1 % | 36.6 %, missed (ff_cold 0.73) | ss_hot | model against extracted int1 |
+| decim_failures, decim_words | 0, >= 64 | 0, 125 | | logic, Verilator |
+| decim_reset | 0 | 0 | | logic, Icarus Verilog |
+| decim_setup_slow, decim_hold_slow | >= 0 ns | 67.6, 0.73 ns | | flow, ss -40 C 1.60 V, 5% derate |
+| decim_setup_fast, decim_hold_fast | >= 0 ns | 74.9, 0.16 ns | | flow, ff -40 C 1.95 V, 5% derate |
+| decim_routed | 0 | 0 | | flow |
 
 The project holds further rows of its own, from the plan's budgets, the review and int1's layout.
 
@@ -66,11 +75,18 @@ The project holds further rows of its own, from the plan's budgets, the review a
 | clock_gap12, clock_gap21 | >= 1 ns | 1.14, 1.15 ns | ff_cold | schematic |
 | clock_p2_width | >= 92 ns | 93.2 ns | ss_cold | schematic |
 
-The planted layout fault (the array's channel slots counted one short, which leaves plates open) is
-caught by LVS. The two planted schematic faults, ota1's inputs swapped in int1 and ota1's folding
-sinks as single long devices, patch schematics that the simulated extraction no longer reads. Both
-stop ota1_loop with no value, which signoff counts as no catch, and they stay listed in
-`signoff/pending`.
+Five faults are planted as patches applied to a copy. The low-threshold switch drawn with
+standard-threshold devices is caught by switch_ron_sample, the layout's channel slots counted one
+short (plates left open) by LVS, and the decimator's last comb fed from the wrong stage by
+decim_failures. Two schematic faults in int1 and ota1 (inputs swapped, folding sinks as single long
+devices) patch schematics that the simulated extraction no longer reads, and stop ota1_loop with
+no value. The wide VBP reference, which puts every bias mirror at a third of its current, stretches
+int1_settle to 158.8, 168.7 and 137.4 ns at tt, ss_cold and ff_cold, but at ss_hot int1_step's
+measurement refuses its step, so signoff counts it as not caught; under it the model at tt falls
+from 82.0 to 42.7 dB. These three stay listed in `signoff/pending`.
+
+The datasheet, `doc/datasheet.md`, gives the design, its changes from the published design, the
+pins, the operating conditions, every figure with its source and the main curves.
 
 ## 3. Layout
 
@@ -93,9 +109,12 @@ signoff/int1.toml` gives each sum node 71 to 74 fF to the supplies, and a1 from 
 
 ## 4. Tools
 
-The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under `PDK_ROOT` and the
-sign-off command `signoff`, which judges every row of the specification at its corners and checks
-int1's layout (DRC in KLayout and Magic, LVS in Netgen, extraction in Magic). Only a run whose last
+The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under `PDK_ROOT`, Verilator
+and Icarus Verilog for the model and the decimator's benches, Yosys and OpenROAD with the
+OpenROAD-flow-scripts under `FLOW_HOME` for the decimator's flow, Python with numpy (and matplotlib
+for the plots), and the sign-off command `signoff`, which judges every row of the specification at
+its corners and checks int1's layout (DRC in KLayout and Magic, LVS in Netgen, extraction in
+Magic). Only a run whose last
 line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`.
 
@@ -115,6 +134,12 @@ The modulator expects VCM at VDD/2, REFP and REFN at VCM +/- 0.4 V and 10 uA sun
 REFP and REFN must each be driven from at most 20 Ohm over the signal band: the shared sampling
 capacitor draws a signal-dependent charge from them, and 200 Ohm would raise the third harmonic to
 -79 dBc at -6 dBFS (ideal loop, `python3 -m model.refload --ohm 200`).
+
+`make sndr CORNER=ff` characterises the blocks at a process corner (1.8 V and 27 C unless `VDD` and
+`TEMP` are given, int1 extracted), runs the model in Verilator at 1, 5 and 15 kHz and prints the SNDR
+of each and the worst. At ff it printed 82.63, 82.52 and 81.93 dB, an x1 peak of 1.097 V and
+`sndr_db = 81.93`, in 12.9 minutes. It also writes the spectrum and an SNDR-against-level sweep
+under `build/sndr/`, which `make plots` turns into the datasheet's curves.
 
 `make sim` takes `VIN` (differential DC input, default 0.2 V), `AMP` and `FIN` (a differential sine)
 as well. `make size FS=5.12e6 OSR=128 SQNDR=100` prints the sizing of both OTAs. `make layout` draws

@@ -85,16 +85,120 @@ The shared sampling capacitor draws Cs1 (Vref/2 - v u/2) from each reference pin
 
 ## 5. Characteristics
 
-FIGURES
+The figures below are the worst over the corners that each row runs at, from `signoff run
+signoff/sdm.toml` and `signoff run signoff/int1.toml` in the final CI run (`.ci/run` on a clean clone
+of commit 3396d43 with an empty HOME). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C),
+ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors at their high
+values at the slow corners and low at the fast one. int1 is simulated from its extraction
+(capacitance only) wherever a bench holds it, with the other blocks as schematics; such figures are
+marked extracted int1. The bench that made each figure is named in brackets.
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| ota1_dc_gain | >= 55 dB | 68.2 dB | ff_cold | extracted int1 (ota1_loop) |
+| int1_settle, 0.6 V steps to 0.1% | <= 90 ns | 56.9 ns | ss_hot | extracted int1 (int1_step) |
+| ota1_dm_pm, ota1_cm_pm | >= 60 deg | 72.1, 72.5 deg | ff_cold | extracted int1 (ota1_loop) |
+| ota1_hold_dm_pm, ota1_hold_cm_pm | >= 45 deg | 65.6, 68.0 deg | ff_cold | extracted int1 (ota1_loop) |
+| ota2_dm_pm, ota2_cm_pm | >= 60 deg | 73.9, 76.6 deg | ff_cold | schematic (ota2_loop) |
+| ota2_hold_dm_pm, ota2_hold_cm_pm | >= 45 deg | 68.4, 65.9 deg | ss_cold | schematic (ota2_loop) |
+| comp_resolve, +/-1 mV | <= 4 ns | 1.31 ns | ss_cold | schematic (comp) |
+| bit_mean, 0.2 V input | 0.625 +/- 0.01 | 0.625 | all four | extracted int1 (mod_dc) |
+| bit_mean_mismatch, 5 seeds | 0.625 +/- 0.01 | 0.6289 | tt | extracted int1 with mismatch (mod_dc) |
+| dc_transfer_neg, _zero, _pos | 0.25, 0.5, 0.75 +/- 0.01 | 0.25, 0.5039, 0.75 | tt | extracted int1 (mod_sweep) |
+| startup | <= 32 cycles | 19 cycles | ss_hot, ss_cold | extracted int1 (startup) |
+| power | <= 2.4 mW | 0.689 mW | tt | extracted int1 (mod_dc) |
+| model_sndr, -6 dBFS, 20 kHz | >= 80 dB | 75.6 dB, missed | ss_hot | model, estimate from .noise (model) |
+| model_sndr_stretch | >= 88 dB | 75.6 dB, missed (gates nothing) | ss_hot | model (model) |
+| model_int1, model_int1_icarus | <= 1 % | 36.6 %, missed | ss_hot | model against extracted int1 (model) |
+| sizing_gbw, sizing_sr | <= 15 % | 11.0, 2.4 % | | calculation (sizing) |
+| decim_failures, decim_words | 0, >= 64 | 0, 125 | | logic (decim_bench) |
+| decim_reset | 0 | 0 | | logic (decim_reset) |
+| decim_setup_slow, decim_hold_slow | >= 0 ns | 67.6, 0.73 ns | | flow (decim_flow) |
+| decim_setup_fast, decim_hold_fast | >= 0 ns | 74.9, 0.16 ns | | flow (decim_flow) |
+| decim_routed | 0 | 0 | | flow (decim_flow) |
+
+The project adds rows of its own, from the plan's budgets, its review and int1's layout, in the
+same run.
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| int1_area | <= 100000 um2 | 88128 um2 | | layout |
+| int1_cin_match, p/n input capacitance in P1 | <= 0.1 % | 0.035 % | ff_cold | extracted int1 alone (int1_sample) |
+| ref_source_hd3, 20 Ohm per reference pin | <= -95 dBc | -99.6 dBc | | calculation, ideal loop (refload) |
+| switch_ron_sample | <= 1000 Ohm | 860 Ohm | ss_cold | schematic (tgate_ron) |
+| switch_ron_top, _refp, _refn | <= 300 Ohm | 280, 276, 276 Ohm | ss_hot | schematic (tgate_ron) |
+| ota1_gain_edge, +/-0.55 V per side | >= 50 dB | 35.1 dB, missed | ss_hot | extracted int1 (ota1_dc) |
+| ota1_headroom | >= 0.05 V | 0.063 V | ss_cold | extracted int1 (ota1_op) |
+| ota1_flicker, 20 Hz to 20 kHz | <= 6.5 uV | 6.41 uV | ss_hot | extracted int1, estimate from .noise (ota1_noise) |
+| clock_gap12, clock_gap21 | >= 1 ns | 1.14, 1.15 ns | ff_cold | schematic (clkgen_phases) |
+| clock_p2_width | >= 92 ns | 93.2 ns | ss_cold | schematic (clkgen_phases) |
+
+The model bench characterises the blocks at each corner. Its figures at the four corners are
+listed below; they feed the model and are not rows.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| ota1 gain at balance (dB) | 69.3 | 69.0 | 68.2 | 68.2 |
+| ota1 clip level, differential (V) | 1.52 | 1.27 | 1.39 | 1.75 |
+| int1 closed-loop time constant (ns) | 4.11 | 6.09 | 5.24 | 3.39 |
+| int1 slew rate at balance, falling (V/us) | 48.8 | 42.8 | 44.4 | 54.3 |
+| int1 kick, share of the step | 1.033 | 1.008 | 1.015 | 1.019 |
+| int1 transfer delay from P2 (ns) | 1.09 | 1.65 | 1.44 | 0.71 |
+| int2 time constant (ns) | 3.62 | 5.01 | 4.06 | 2.27 |
+| ota2 gain at balance (dB) | 69.2 | 69.0 | 68.2 | 68.1 |
+| ota1 thermal density, input (nV/rtHz) | 17.0 | 20.7 | 13.3 | 13.9 |
+| ota1 1/f noise, 20 Hz to 20 kHz (uV) | 6.26 | 6.41 | 5.84 | 6.00 |
+| comparator delay at 1 mV (ns) | 0.85 | 1.29 | 1.31 | 0.56 |
+| comparator regeneration (ps) | 57 | 84 | 123 | 33 |
+| x1 peak, -6 dBFS (V) | 1.091 | 1.066 | 1.087 | 1.087 |
+| SNDR at 1, 5, 15 kHz (dB) | 82.8, 82.0, 82.0 | 75.6, 75.7, 77.7 | 82.7, 83.1, 82.8 | 82.4, 83.0, 82.9 |
+
+SNDR at -6 dBFS is 82.0 dB at tt, 82.7 dB at ss_cold and 82.4 dB at ff_cold (worst of 1, 5 and
+15 kHz). At ss_hot it is 75.6 dB: ota1's gain falls to 42 dB at 1.0 V and 35 dB at 1.1 V
+differential there (row ota1_gain_edge), and x1 peaks at 1.07 V. The same model with that gain
+curve held at its 69 dB middle gives 82.1 dB, and without ota1's noise 75.3 dB, so the miss is the
+gain at the swing's edge and not noise (a rerun of the ss_hot run's parameters outside CI).
+
+The model's int1 agrees with the extracted int1 within 0.25% over the whole integrating window at tt,
+ss_cold and ff_cold and within 1.6% at ss_hot, but not in the windows cut to 10 and 20 ns, where it
+misses by up to 36.6% (ss_hot). After a kick that drives the outputs to their rails, the extracted
+int1 slews at 35 to 44 V/us for about 20 ns while its folding nodes recover, and no slew rate
+against output level holds both that and the 50 V/us of a step about the centre. Only at ff_cold,
+where the outputs stay off the rails, does the model meet the row (0.73%).
 
 ## 6. Typical curves
 
-CURVES
+The first two curves come from the model at tt, 1.8 V and 27 C (`make sndr CORNER=tt`, the blocks
+characterised on their own netlists with int1 extracted); the other two from the final CI run's
+transistor benches on the extracted int1. `make plots` writes every one of them with
+`doc/plots/curves.py` from those runs' files, and the layout with `doc/plots/layout.py`.
+
+![Spectrum at -6 dBFS](sndr_spectrum.png)
+
+*Output spectrum, 1 kHz at -6 dBFS, 2^16 bits, Hann window (model, tt; 82.75 dB SNDR in 20 kHz).*
+
+![SNDR against input level](sndr_level.png)
+
+*SNDR in 20 kHz against the level of a 1 kHz tone (model, tt). The peak is 82.7 dB at -4 dBFS; the
+loop holds 80.4 dB at -1 dBFS and overloads at full scale (36.9 dB). SNDR reaches 0 dB near -91 dBFS.*
+
+![int1 step](int1_step.png)
+
+*x1 after 0.6 V steps of both signs from the swing's edges, P2 held (extracted int1, int1_step at
+ss_hot, the slowest corner: 56.9 ns to 0.1%).*
+
+![ota1 loop gain](ota1_loop.png)
+
+*ota1's integrating-phase loop gain in int1, differential and common mode (extracted int1, ota1_loop
+at ff_cold, the corner of least phase margin: 72.1 and 72.5 deg). Below about 10 kHz the
+differential loop falls because the bench replaces the switched capacitors that set the DC levels
+by their average resistances.*
 
 ## 7. Behavioural model
 
 The model in `model/` is SystemVerilog with real-valued ports, one module a block, and runs in
-Verilator and Icarus Verilog. It is discrete in time, one evaluation a clock cycle.
+Verilator and Icarus Verilog. It is discrete in time, one evaluation a clock cycle, and its modules
+are listed below.
 
 | Module | What it holds |
 |---|---|
@@ -136,7 +240,31 @@ and the SNDR-against-level sweep of the 1 kHz tone under build/sndr/.
 three combs at the word rate, every register modulo 2^22. Its word k is the convolution of the bits
 sampled at falling edges k-384 to k-3 with the 382-tap sinc3 response (three 128-long boxcars).
 
-DECIMATOR
+Its testbench `rtl/sinc3_tb.sv` (Verilator) feeds it the model's bitstream at -6 dBFS (model/ideal.params,
+2^14 bits, kT/C noise at 125 C), changing the bit 20 ns after each rising edge as the modulator
+does, and checks every word against a direct convolution that the testbench computes from its own
+copy of the bits. Registers that reset leaves alone start at random values. The first three words
+are skipped because their windows reach back before the reset ends. `rtl/sinc3_reset_tb.sv` (Icarus
+Verilog) starts from unknown state, applies the reset and counts every output bit that is unknown at
+a falling edge afterwards.
+
+`flow/` takes sinc3 through OpenROAD's stock flow for sky130hd on a 180 x 180 um die (core 47% used,
+1363 standard cells after routing, 162 of them flip-flops), then times the routed design at the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners one at a time, with its extracted
+parasitics and a 5% derate on cell and net delays. The cold slow view is the slower one at 1.60 V.
+The library has no plain falling-edge flip-flop, so synthesis puts an inverter on the clock of each
+register (176 clock inverters).
+
+The same CI run gave these figures for the decimator.
+
+| Figure | Value |
+|---|---|
+| Words checked against the convolution, failures | 125, 0 |
+| Unknown output bits after reset (Icarus Verilog) | 0 |
+| Setup and hold slack, slow corner, 5% derate | 67.6 ns, 0.73 ns |
+| Setup and hold slack, fast corner, 5% derate | 74.9 ns, 0.16 ns |
+| Violations left by the detailed router | 0 |
+| Flow run time | about 2 minutes on 2 cores |
 
 ## 9. Layout
 
@@ -152,4 +280,16 @@ rules, and LVS matches (66 devices, 27 ports) in `signoff run signoff/int1.toml`
 
 ## 10. Open items
 
-OPEN
+These rows and faults are not met and stay listed in `signoff/pending` with their figures:
+
+| Item | State |
+|---|---|
+| ota1_gain_edge | 35.1 dB at ss_hot against 50 dB: ota1's folding sink and top sources lack headroom at 125 C; three design attempts are recorded (doc/failures.md 14) |
+| model_sndr | 75.6 dB at ss_hot against 80 dB, set by ota1_gain_edge (section 5) |
+| model_int1, model_int1_icarus | 36.6% at ss_hot against 1% in the cut windows (section 5, doc/failures.md 23) |
+| fault int1_inputs_swapped, fault ota1_single_sink | schematic patches to int1 and ota1, which the simulated extraction no longer reads; ota1_loop stops with no value |
+| fault bias_reference_wide | caught at tt, ss_cold and ff_cold (int1_settle 158.8, 168.7 and 137.4 ns), but at ss_hot int1_step's measurement refuses the step, so the fault counts as not caught; under it the model at tt falls from 82.0 to 42.7 dB |
+
+Antenna and density rules were not run on int1. Magic books about 22 fF between the plates of
+every MIM unit, which makes each extracted Cs and Ci about 4.5% larger than on silicon and leaves
+a1 alone. The comparator's offset and hysteresis in the model are bounds, not measurements.

@@ -203,8 +203,8 @@ The output level alone does not set that rate: at 1.3 V the 0.36 V edge step (cy
 direction, as equation (2) of the partial-slewing paper has it, cannot hold both. Three attempts,
 each scored on the tt run's own waveforms:
 
-1. Slew rate from the centre steps alone (constant), kick clipped at the DC clip level (1.52 V
-   from ota1_dc at tt): 27.6% worst, at 20 ns. A DC sweep of ota1's output current with its input
+1. Slew rate from the centre steps alone (constant), kick clipped at 1.6 V: 27.6% worst, at
+   20 ns. A DC sweep of ota1's output current with its input
    overdriven by 0.3 V (a deck that was then dropped) gave 44.8 uA, flat within 0.5% to +/-1.0 V and
    within 7% to +/-1.5 V, so the slower edge slewing is not a static current limit.
 2. Slew rate against output level and direction, the median slope of the fitted steps (cycles 1,
@@ -215,8 +215,10 @@ each scored on the tt run's own waveforms:
    without being one of the compared steps, so the limit would be a fit to the compared data, and
    it was not kept.
 
-model_int1 and model_int1_icarus stay pending with the CI's worst figure. The end-of-phase value
-over the whole window, which is what the loop integrates, agrees within 0.2%.
+model_int1 and model_int1_icarus stay pending with the CI's worst figure, 36.6% at ss_hot; only
+ff_cold, where the outputs stay off the rails, meets the row (0.73%). The end-of-phase value over
+the whole window, which is what the loop integrates, agrees within 0.25% at tt, ss_cold and ff_cold
+and within 1.6% at ss_hot.
 
 ## 24. The decimator's router slow to clear its last violations
 
