@@ -137,9 +137,10 @@ capacitor draws a signal-dependent charge from them, and 200 Ohm would raise the
 
 `make sndr CORNER=ff` characterises the blocks at a process corner (1.8 V and 27 C unless `VDD` and
 `TEMP` are given, int1 extracted), runs the model in Verilator at 1, 5 and 15 kHz and prints the SNDR
-of each and the worst. At ff it printed 82.63, 82.52 and 81.93 dB, an x1 peak of 1.097 V and
-`sndr_db = 81.93`, in 12.9 minutes. It also writes the spectrum and an SNDR-against-level sweep
-under `build/sndr/`, which `make plots` turns into the datasheet's curves.
+of each and the worst. At ff (commit 11d2ab9) it printed 82.63, 82.52 and 81.93 dB, an x1 peak
+of 1.097 V, int1_err_pct of 22.5 and `sndr_db = 81.93`, in 9.6 minutes. It also writes the
+spectrum and an SNDR-against-level sweep under `build/sndr/`, which `make plots` turns into the
+datasheet's curves.
 
 `make sim` takes `VIN` (differential DC input, default 0.2 V), `AMP` and `FIN` (a differential sine)
 as well. `make size FS=5.12e6 OSR=128 SQNDR=100` prints the sizing of both OTAs. `make layout` draws
