@@ -168,9 +168,9 @@ where the outputs stay off the rails, does the model meet the row (0.73%).
 
 ## 6. Typical curves
 
-The first two curves come from the model at tt, 1.8 V and 27 C (`make sndr CORNER=tt`, the blocks
-characterised on their own netlists with int1 extracted); the other two from the final CI run's
-transistor benches on the extracted int1. `make plots` writes every one of them with
+The first two curves come from the model at tt, 1.8 V and 27 C (`make sndr CORNER=tt` on commit
+3396d43, the blocks characterised on their own netlists with int1 extracted); the other two from
+the final CI run's transistor benches on the extracted int1. `make plots` writes every one of them with
 `doc/plots/curves.py` from those runs' files, and the layout with `doc/plots/layout.py`.
 
 ![Spectrum at -6 dBFS](sndr_spectrum.png)
