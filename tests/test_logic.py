@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
 # test_logic.py  the decimator's benches and their figures
 # ----------------------------------------------------------------------------
-# The .log cases in tests/cases/logic are the simulators' own output: the
-# bench on the ideal loop's default bitstream, the same with
+# The .txt cases in tests/cases/logic are the simulators' own output: the
+# bench on a bitstream of the ideal loop in model/loop.py, the same with
 # tests/faults/sinc3_comb3_wrong_stage.patch applied, and the reset test;
-# bench_garbled.log is bench_pass.log with its failures line run into
-# Verilator's $finish line; bench_missing.log is it without words_checked.
+# bench_garbled.txt is bench_pass.txt with its failures line run into
+# Verilator's $finish line; bench_missing.txt is it without words_checked.
 import sys
 from pathlib import Path
 
@@ -24,36 +24,36 @@ def read(name):
 # ---- reading the figures ---------------------------------------------------
 
 def test_passing_bench_output():
-    assert logic.figures(read("bench_pass.log"), bench.NAMES) == {"failures": 0, "words_checked": 125}
+    assert logic.figures(read("bench_pass.txt"), bench.NAMES) == {"failures": 0, "words_checked": 125}
 
 
 def test_faulty_bench_output():
-    assert logic.figures(read("bench_fault.log"), bench.NAMES) == {"failures": 125, "words_checked": 125}
+    assert logic.figures(read("bench_fault.txt"), bench.NAMES) == {"failures": 125, "words_checked": 125}
 
 
 def test_reset_output():
-    assert logic.figures(read("reset_pass.log"), reset.NAMES) == {"unknown_outputs": 0}
+    assert logic.figures(read("reset_pass.txt"), reset.NAMES) == {"unknown_outputs": 0}
 
 
 def test_missing_figure_fails():
     with pytest.raises(logic.LogicError, match="lacks words_checked"):
-        logic.figures(read("bench_missing.log"), bench.NAMES)
+        logic.figures(read("bench_missing.txt"), bench.NAMES)
 
 
 def test_garbled_line_fails():
     with pytest.raises(logic.LogicError, match="garbled"):
-        logic.figures(read("bench_garbled.log"), bench.NAMES)
+        logic.figures(read("bench_garbled.txt"), bench.NAMES)
 
 
 @pytest.mark.parametrize("line", ["failures = -1", "failures = 2.0", "failures: 0", "failures ="])
 def test_malformed_count_fails(line):
     with pytest.raises(logic.LogicError, match="garbled"):
-        logic.figures(read("bench_pass.log").replace("failures = 0", line), bench.NAMES)
+        logic.figures(read("bench_pass.txt").replace("failures = 0", line), bench.NAMES)
 
 
 def test_figure_given_twice_fails():
     with pytest.raises(logic.LogicError, match="second time"):
-        logic.figures(read("bench_pass.log") + "failures = 3\n", bench.NAMES)
+        logic.figures(read("bench_pass.txt") + "failures = 3\n", bench.NAMES)
 
 
 def test_failing_simulator_fails(tmp_path):
