@@ -25,11 +25,12 @@ feedback, so the bit density follows the input exactly.
 
 The tables give each row with its worst figure over the corners that it runs at. They come from
 `signoff run signoff/sdm.toml` and `signoff run signoff/int1.toml` as `.ci/run` ran them on a clean
-clone of commit 3396d43 with an empty HOME: pytest passed 198 tests, int1 ended SIGNOFF PASS and sdm
-SIGNOFF OPEN (only rows and faults listed in `signoff/pending` failed), in 54.2 minutes on 8 cores
-and 241 CPU minutes. CI aims at 30 minutes and misses. The rows took 33 minutes, of which the model
-bench's four corners are about 45 CPU minutes, and the planted faults 19 minutes, nearly all of it
-the slow-bias fault's four int1_step runs (4 to 10 minutes each, two at a time).
+clone of commit 0692346 with an empty HOME: pytest passed 198 tests, int1 ended SIGNOFF PASS and sdm
+SIGNOFF OPEN (only rows and faults listed in `signoff/pending` failed), in 49.3 minutes on 8 cores
+and 218 CPU minutes. An earlier run on 3396d43 gave the same figures in 54.2 minutes. CI aims at
+30 minutes and misses. The rows took 30.4 minutes, of which the model bench's four corners are
+about 45 CPU minutes, and the planted faults 17.2 minutes, nearly all of it the slow-bias fault's
+four int1_step runs (4 to 10 minutes each, two at a time).
 
 int1 is drawn: every bench that holds it, directly or through the whole modulator, simulates its
 extracted netlist (capacitance only) with the other blocks as schematics, marked
