@@ -86,12 +86,13 @@ The shared sampling capacitor draws Cs1 (Vref/2 - v u/2) from each reference pin
 ## 5. Characteristics
 
 The figures below are the worst over the corners that each row runs at, from `signoff run
-signoff/sdm.toml` and `signoff run signoff/int1.toml` in the final CI run (`.ci/run` on a clean clone
-of commit 0692346 with an empty HOME; an earlier run on 3396d43 gave the same figures). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C),
-ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors at their high
-values at the slow corners and low at the fast one. int1 is simulated from its extraction
-(capacitance only) wherever a bench holds it, with the other blocks as schematics; such figures are
-marked extracted int1. The bench that made each figure is named in brackets.
+signoff/sdm.toml` and `signoff run signoff/int1.toml` in the final CI run (`.ci/run` on a clean
+clone of commit 0692346 with an empty HOME; an earlier run on 3396d43 gave the same figures). The
+corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
+-40 C), with resistors and capacitors at their high values at the slow corners and low at the fast
+one. int1 is simulated from its extraction (capacitance only) wherever a bench holds it, with the
+other blocks as schematics; such figures are marked extracted int1. The bench that made each
+figure is named in brackets.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
