@@ -229,7 +229,9 @@ SNDR of each comes from the Hann-windowed FFT in `model/sndr.py`. The same bench
 through model_steps.sp's cycles, from the transistors' own start value, and compares its
 end-of-phase output with the extracted int1's on the two 0.6 V steps from the swing's edges (cycles
 7 and 13), with the integrating window cut to 10, 20 and 40 ns and whole (int1_err_pct in
-Verilator, int1_err_icarus_pct in Icarus).
+Verilator, int1_err_icarus_pct in Icarus). Both are timed from P2's rise. The model's phase is
+cut short; the extracted int1's is not, and its value is read 10, 20 and 40 ns into the full phase
+and where P2 falls, so the charge that opening switches inject enters only the whole window.
 
 `make sndr CORNER=ff` runs the same characterisation and model at a process corner, 1.8 V and 27 C
 unless VDD and TEMP are given, prints the SNDR of each tone and the worst, and writes the spectrum

@@ -191,7 +191,8 @@ gives 82.1, 82.4 and 81.9 dB at 1, 5 and 15 kHz (model, tests/test_model.py hold
 
 `signoff sim` of the `model` bench at tt compares the model's int1 with the extracted int1 on
 model_steps.sp's two 0.6 V steps from the swing's edges (cycles 7 and 13), with the integrating
-window cut to 10, 20 and 40 ns and whole. Once the model starts from the transistors' own start
+window cut to 10, 20 and 40 ns and whole (the extracted int1's values read that far into a full
+phase, and where P2 falls). Once the model starts from the transistors' own start
 (x1 leaves the warm-up 6 mV from zero), the whole window agrees within 0.11% and 0.20%, and 40 ns
 within 1.0% and 0.8%. The cut windows of 10 and 20 ns miss by up to 21%.
 
