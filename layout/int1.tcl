@@ -4,7 +4,8 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1.tcl
 # writes build/layout/int1.gds. Only the kit's device generators, painted
-# wires, vias and labels, placed by coordinates (um, lower-left at 0,0).
+# wires, vias and labels, placed by coordinates (um, lower-left at 0,0),
+# with the primitives of layout/draw.tcl.
 #
 # Floorplan
 #   west   the Cs1/Ci1 array: 18 units of 0.5 pF (cap_mim_m3_1, 15.66 um)
@@ -44,6 +45,8 @@
 # its plane order). On silicon capm screens it; the same on every unit, it
 # leaves Cs/Ci alone.
 
+source [file join [file dirname [info script]] draw.tcl]
+
 set int1_out build/layout/int1.gds
 
 drc off
@@ -51,12 +54,9 @@ drc off
 # ============================================================================
 # ota1: the first integrator's OTA as its own cell (draw_ota1)
 # ============================================================================
-# ----------------------------------------------------------------------------
-# ota1.tcl  layout of ota1 (first integrator's folded-cascode OTA, SC CMFB)
-# ----------------------------------------------------------------------------
-# draw_ota1 builds cell ota1 from the SKY130 kit's own device generators
-# (magic::gencell sky130::...) plus painted wires, vias, taps and labels.
-# Units: um; the cell's lower-left corner is (0,0); pin plan in PINS.md.
+# draw_ota1 builds cell ota1 (folded cascode, SC CMFB) from the kit's device
+# generators plus painted wires, vias, taps and labels. Units: um; the
+# cell's lower-left corner is (0,0); pin plan below.
 #
 # Floorplan (south to north):
 #   y   3..37   CMFB: Cc and Cr (cap_mim_m3_1), eight tgates, bias buses
@@ -67,145 +67,9 @@ drc off
 #               of folding-sink stacks
 #   x 122..200  vertical bias lines and the VSS / VDD straps (south pins)
 #
-# Finger geometry of the generator (guard 0, topc/botc 1): diffusion strips
-# are 0.29 wide at pitch l + 0.29; each strip carries a 0.23 um metal1
-# stripe over the diffusion height; gate pads (metal1) sit 0.16..0.39 um
-# beyond the diffusion, inset 0.02 um from the gate edges.
+# Finger geometry of the generator: layout/draw.tcl.
 
-# ---- helpers ----------------------------------------------------------------
-proc ota1_um {v} { return [format %.3fum $v] }
-
-# paint LAYER on the rectangle x1 y1 x2 y2 (um)
-proc ota1_rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
-    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
-    box values [ota1_um $x1] [ota1_um $y1] [ota1_um $x2] [ota1_um $y2]
-    paint $layer
-}
-
-# a port: metal rectangle, label, port index (schematic order)
-proc ota1_pin {name layer idx x1 y1 x2 y2 use} {
-    ota1_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $idx
-    port use $use
-    port class inout
-}
-
-# a net label (not a port) at a point, on LAYER
-proc ota1_label {name layer x y} {
-    box values [ota1_um $x] [ota1_um $y] [ota1_um $x] [ota1_um $y]
-    label $name c $layer
-}
-
-# via stacks on a rectangle (um); each paints the cut area and both metals
-proc ota1_v1 {x1 y1 x2 y2} {
-    ota1_rect metal1 [expr {$x1-0.03}] [expr {$y1-0.06}] [expr {$x2+0.03}] [expr {$y2+0.06}]
-    ota1_rect via1 $x1 $y1 $x2 $y2
-    ota1_rect metal2 $x1 [expr {$y1-0.03}] $x2 [expr {$y2+0.03}]
-}
-proc ota1_v2 {x1 y1 x2 y2} {
-    ota1_rect metal2 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-    ota1_rect via2 $x1 $y1 $x2 $y2
-    ota1_rect metal3 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-}
-proc ota1_v3 {x1 y1 x2 y2} {
-    ota1_rect metal3 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-    ota1_rect via3 $x1 $y1 $x2 $y2
-    ota1_rect metal4 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-}
-# li to metal1 (mcon) on a rectangle
-proc ota1_v0 {x1 y1 x2 y2} {
-    ota1_rect locali $x1 $y1 $x2 $y2
-    ota1_rect viali $x1 $y1 $x2 $y2
-    ota1_rect metal1 [expr {$x1-0.03}] [expr {$y1-0.06}] [expr {$x2+0.03}] [expr {$y2+0.06}]
-}
-# a via1 column on a diffusion strip centred at xc, from y1 to y2
-proc ota1_sv1 {xc y1 y2} {
-    ota1_v1 [expr {$xc-0.13}] $y1 [expr {$xc+0.13}] $y2
-}
-# stack from metal1 up to metal3 on a square around (xc, yc)
-proc ota1_v12 {xc yc} {
-    ota1_v1 [expr {$xc-0.13}] [expr {$yc-0.13}] [expr {$xc+0.13}] [expr {$yc+0.13}]
-    ota1_v2 [expr {$xc-0.14}] [expr {$yc-0.14}] [expr {$xc+0.14}] [expr {$yc+0.14}]
-}
-
-# place a kit MOS with its diffusion's lower-left corner at (x0, y0).
-# p devices carry n-well outside the diffusion (0.18 um in x; 0.5 um in y
-# beside a gate contact, 0.31 um without); n devices have 0.44 um of poly
-# beyond a gate contact, 0.13 um without.  Returns the diffusion height as
-# drawn (the generator snaps w to its grid).
-proc ota1_mos {name dev w l nf x0 y0 {extra {}}} {
-    set pars [list w $w l $l nf $nf guard 0]
-    set topc 1; set botc 1
-    foreach {k v} $extra { lappend pars $k $v; if {$k eq "topc"} { set topc $v }; if {$k eq "botc"} { set botc $v } }
-    if {[string match *pfet* $dev]} {
-        set ox 0.18
-        set ob [expr {$botc ? 0.5 : 0.31}]; set ot [expr {$topc ? 0.5 : 0.31}]
-    } else {
-        set ox 0.0
-        set ob [expr {$botc ? 0.44 : 0.13}]; set ot [expr {$topc ? 0.44 : 0.13}]
-    }
-    set llx [expr {$x0-$ox}]; set lly [expr {$y0-$ob}]
-    box values [ota1_um $llx] [ota1_um $lly] [ota1_um $llx] [ota1_um $lly]
-    eval magic::gencell sky130::$dev $name $pars
-    select cell $name
-    set bb [box values]
-    select clear
-    set wx [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}]
-    set hy [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]
-    set exw [expr {$nf * $l + ($nf + 1) * 0.29 + 2 * $ox}]
-    if {abs($wx - $exw) > 0.006} { error "ota1_mos $name: width $wx, expected $exw" }
-    if {abs([lindex $bb 0] / 200.0 - $llx) > 0.006 || abs([lindex $bb 1] / 200.0 - $lly) > 0.006} {
-        error "ota1_mos $name: placed at $bb, wanted $llx $lly"
-    }
-    set wa [expr {$hy - $ob - $ot}]
-    if {abs($wa - $w) > 0.02} { error "ota1_mos $name: height $hy gives w $wa" }
-    return [expr {round($wa * 200.0) / 200.0}]
-}
-
-# strip centre of strip j of a device whose diffusion starts at x0
-proc ota1_sx {x0 l j} { return [expr {$x0 + 0.145 + $j * ($l + 0.29)}] }
-# gate-pad x range of finger k
-proc ota1_gx1 {x0 l k} { return [expr {$x0 + 0.29 + $k * ($l + 0.29) + 0.02}] }
-proc ota1_gx2 {x0 l k} { return [expr {$x0 + 0.29 + $k * ($l + 0.29) + $l - 0.02}] }
-
-# tie a dummy finger k (gate) to strip js of the same device, through the
-# pad on side (top|bot); the strip's metal1 is carried out to the pad level
-proc ota1_tie {x0 y0 w l k js side} {
-    set g1 [ota1_gx1 $x0 $l $k]; set g2 [ota1_gx2 $x0 $l $k]
-    set sx [ota1_sx $x0 $l $js]
-    if {$side eq "top"} { set p1 [expr {$y0+$w+0.16}]; set p2 [expr {$y0+$w+0.39}]; set e1 [expr {$y0+$w-0.2}] } \
-    else { set p1 [expr {$y0-0.39}]; set p2 [expr {$y0-0.16}]; set e1 [expr {$y0+0.2}] }
-    ota1_rect metal1 [expr {$sx-0.115}] $p1 [expr {$sx+0.115}] $e1
-    ota1_rect metal1 [expr {min($sx-0.115,$g1)}] $p1 [expr {max($sx+0.115,$g2)}] $p2
-}
-
-# a tap ring: outer rectangle x1 y1 x2 y2, width wd; kind p (psd, substrate)
-# or n (nsd, in n-well); li and metal1 on the whole ring; contacts along the
-# sides, held 0.4 um off the corners
-proc ota1_ring {kind x1 y1 x2 y2 wd} {
-    if {$kind eq "p"} { set d psubdiff; set c psubdiffcont } else { set d nsubdiff; set c nsubdiffcont }
-    set i1 [expr {$x1+$wd}]; set i2 [expr {$x2-$wd}]; set j1 [expr {$y1+$wd}]; set j2 [expr {$y2-$wd}]
-    foreach r [list [list $x1 $y1 $x2 $j1] [list $x1 $j2 $x2 $y2] [list $x1 $y1 $i1 $y2] [list $i2 $y1 $x2 $y2]] {
-        ota1_rect $d {*}$r
-        ota1_rect locali {*}$r
-        ota1_rect metal1 {*}$r
-    }
-    set h [expr {$wd/2.0}]
-    set cx1 [expr {$x1+$h}]; set cx2 [expr {$x2-$h}]; set cy1 [expr {$y1+$h}]; set cy2 [expr {$y2-$h}]
-    # horizontal sides
-    foreach cy [list $cy1 $cy2] {
-        ota1_rect $c [expr {$x1+0.4}] [expr {$cy-0.085}] [expr {$x2-0.4}] [expr {$cy+0.085}]
-        ota1_rect viali [expr {$x1+0.4}] [expr {$cy-0.085}] [expr {$x2-0.4}] [expr {$cy+0.085}]
-    }
-    foreach cx [list $cx1 $cx2] {
-        ota1_rect $c [expr {$cx-0.085}] [expr {$y1+0.6}] [expr {$cx+0.085}] [expr {$y2-0.6}]
-        ota1_rect viali [expr {$cx-0.085}] [expr {$y1+0.6}] [expr {$cx+0.085}] [expr {$y2-0.6}]
-    }
-}
-
-# ---- pin plan (PINS.md) -----------------------------------------------------
+# ---- pin plan ------------------------------------------------------------------
 set ::ota1_W 200.0
 set ::ota1_H 250.0
 set ::ota1_pins {
@@ -245,52 +109,30 @@ proc ota1_sinkrow {row y0 order} {
     set XS $::ota1_XS
     set w $::ota1_ws
     set strips {}
-    set wa [ota1_mos dm${row}w sky130_fd_pr__nfet_01v8 $w 7 1 $XS $y0]
-    lappend strips [list [ota1_sx $XS 7 0] VSS]
+    set wa [draw_mos dm${row}w sky130_fd_pr__nfet_01v8 $w 7 1 $XS $y0]
+    lappend strips [list [draw_sx $XS 7 0] VSS]
     set x [expr {$XS + 7.29}]
     set u 0
     foreach s $order {
         if {$u > 0} {
             # substrate tap between units (LU.2: n-diff within 15 um of a p-tap)
-            ota1_tapstrip p [expr {$x - 0.77}] $y0 $wa
+            draw_tapstrip p [expr {$x - 0.77}] $y0 $wa
             lappend strips [list [expr {$x - 0.52}] VSS]
         }
-        ota1_mos xsinkb${s}_${row}${u}a sky130_fd_pr__nfet_01v8 $w 7 1 $x $y0
-        ota1_mos xsink${s}_${row}${u} sky130_fd_pr__nfet_01v8 $w 1 2 [expr {$x+7.29}] $y0
-        ota1_mos xsinkb${s}_${row}${u}b sky130_fd_pr__nfet_01v8 $w 7 1 [expr {$x+9.87}] $y0
-        lappend strips [list [ota1_sx $x 7 0] VSS] [list [ota1_sx $x 7 1] mid$s] \
-            [list [expr {[ota1_sx $x 7 1] + 1.29}] fold$s] \
-            [list [expr {[ota1_sx $x 7 1] + 2.58}] mid$s] [list [expr {$x + 17.305}] VSS]
+        draw_mos xsinkb${s}_${row}${u}a sky130_fd_pr__nfet_01v8 $w 7 1 $x $y0
+        draw_mos xsink${s}_${row}${u} sky130_fd_pr__nfet_01v8 $w 1 2 [expr {$x+7.29}] $y0
+        draw_mos xsinkb${s}_${row}${u}b sky130_fd_pr__nfet_01v8 $w 7 1 [expr {$x+9.87}] $y0
+        lappend strips [list [draw_sx $x 7 0] VSS] [list [draw_sx $x 7 1] mid$s] \
+            [list [expr {[draw_sx $x 7 1] + 1.29}] fold$s] \
+            [list [expr {[draw_sx $x 7 1] + 2.58}] mid$s] [list [expr {$x + 17.305}] VSS]
         set x [expr {$x + 17.45 + 1.04}]
         incr u
     }
     set x [expr {$x - 1.04 - 0.29}]
-    ota1_mos dm${row}e sky130_fd_pr__nfet_01v8 $w 7 1 $x $y0
-    lappend strips [list [ota1_sx $x 7 1] VSS]
+    draw_mos dm${row}e sky130_fd_pr__nfet_01v8 $w 7 1 $x $y0
+    lappend strips [list [draw_sx $x 7 1] VSS]
     set ::ota1_rowend [expr {$x + 7.58}]
     return [list $wa [lsort -unique -index 0 -real $strips]]
-}
-
-# a vertical tap strip, 0.5 um wide from x1, over the diffusion height y0..y0+h
-# (kind p: substrate tap; n: n-well tap); contacts, li and metal1 along it
-proc ota1_tapstrip {kind x1 y0 h} {
-    if {$kind eq "p"} { set d psubdiff; set c psubdiffcont } else { set d nsubdiff; set c nsubdiffcont }
-    set x2 [expr {$x1 + 0.5}]
-    set y1 $y0; set y2 [expr {$y0 + $h}]
-    ota1_rect $d $x1 $y1 $x2 $y2
-    ota1_rect $c [expr {$x1+0.165}] [expr {$y1+0.2}] [expr {$x2-0.165}] [expr {$y2-0.2}]
-    ota1_rect locali [expr {$x1+0.08}] [expr {$y1+0.1}] [expr {$x2-0.08}] [expr {$y2-0.1}]
-    ota1_rect viali [expr {$x1+0.165}] [expr {$y1+0.2}] [expr {$x2-0.165}] [expr {$y2-0.2}]
-    ota1_rect metal1 [expr {$x1+0.05}] [expr {$y1+0.1}] [expr {$x2-0.05}] [expr {$y2-0.1}]
-}
-
-# via1 columns from every strip of NET in STRIPS onto a metal2 track y1..y2
-# spanning xa..xb
-proc ota1_track {strips net y1 y2 xa xb} {
-    ota1_rect metal2 $xa $y1 $xb $y2
-    foreach s $strips {
-        if {[lindex $s 1] eq $net} { ota1_sv1 [lindex $s 0] [expr {$y1+0.1}] [expr {$y2-0.1}] }
-    }
 }
 
 proc ota1_nmos {} {
@@ -301,13 +143,13 @@ proc ota1_nmos {} {
     set ::ota1_ws_act $wa
     set xe $::ota1_rowend
     # dummies: gate to their outer VSS strip, on the outer side of each row
-    ota1_tie $XS $::ota1_yA $wa 7 0 0 bot
-    ota1_tie [expr {$xe-7.58}] $::ota1_yA $wa 7 0 1 bot
-    ota1_tie $XS $::ota1_yB $wb 7 0 0 top
-    ota1_tie [expr {$xe-7.58}] $::ota1_yB $wb 7 0 1 top
+    draw_tie $XS $::ota1_yA $wa 7 0 0 bot
+    draw_tie [expr {$xe-7.58}] $::ota1_yA $wa 7 0 1 bot
+    draw_tie $XS $::ota1_yB $wb 7 0 0 top
+    draw_tie [expr {$xe-7.58}] $::ota1_yB $wb 7 0 1 top
     # VBN: one metal1 strap between the rows over all real gate pads
     set ya2 [expr {$::ota1_yA + $wa}]
-    ota1_rect metal1 [expr {$XS+7.60}] [expr {$ya2+0.16}] [expr {$xe-7.60}] [expr {$::ota1_yB-0.16}]
+    draw_rect metal1 [expr {$XS+7.60}] [expr {$ya2+0.16}] [expr {$xe-7.60}] [expr {$::ota1_yB-0.16}]
     set ::ota1_vbn_y [expr {($ya2 + $::ota1_yB) / 2.0}]
     # metal2 tracks over the rows: A (south to north) VSS midp foldp foldn midn;
     # B mirrored: midn foldn foldp midp VSS.  Tracks 10 um, 1.765 um apart.
@@ -317,14 +159,14 @@ proc ota1_nmos {} {
     set i 0
     foreach n $nets {
         set y1 [expr {$::ota1_yA + 0.3 + $i * 11.44}]
-        ota1_track $stripsA $n $y1 [expr {$y1 + 10.0}] $xa $xb
+        draw_track $stripsA $n $y1 [expr {$y1 + 10.0}] $xa $xb
         set ::ota1_trA($n) [list $y1 [expr {$y1 + 10.0}]]
         incr i
     }
     set i 0
     foreach n [lreverse $nets] {
         set y1 [expr {$::ota1_yB + 0.3 + $i * 11.44}]
-        ota1_track $stripsB $n $y1 [expr {$y1 + 10.0}] $xa $xb
+        draw_track $stripsB $n $y1 [expr {$y1 + 10.0}] $xa $xb
         set ::ota1_trB($n) [list $y1 [expr {$y1 + 10.0}]]
         incr i
     }
@@ -337,19 +179,6 @@ proc ota1_nmos {} {
 # each end.  Gates (VCASN) strapped over the top pads.
 set ::ota1_yC 121.0
 set ::ota1_xP 95.0
-
-# a dummy device of one finger at x0: both strips and the gate tied together
-# through the pad on SIDE, carried in metal1 to y = YT (a ring or a track)
-proc ota1_dummy {x0 y0 w l side yt} {
-    set s0 [expr {$x0 + 0.03}]; set s1 [expr {$x0 + 0.29 + $l + 0.26}]
-    if {$side eq "top"} {
-        ota1_rect metal1 $s0 [expr {$y0 + $w - 0.2}] $s1 [expr {$y0 + $w + 0.39}]
-        ota1_rect metal1 $s0 [expr {$y0 + $w}] $s1 $yt
-    } else {
-        ota1_rect metal1 $s0 [expr {$y0 + 0.2}] $s1 [expr {$y0 - 0.39}]
-        ota1_rect metal1 $s0 $y0 $s1 $yt
-    }
-}
 
 proc ota1_casn {} {
     set y0 $::ota1_yC
@@ -373,21 +202,21 @@ proc ota1_casn {} {
     set strips {}
     set gx1 {}; set gx2 {}
     foreach {n nf nets} $groups {
-        ota1_mos $n sky130_fd_pr__nfet_01v8 $w $l $nf $x $y0
+        draw_mos $n sky130_fd_pr__nfet_01v8 $w $l $nf $x $y0
         if {[string match dum* $n]} {
-            ota1_dummy $x $y0 $w $l bot 119.5
+            draw_dummy $x $y0 $w $l bot 119.5
         } else {
             set j 0
-            foreach net $nets { lappend strips [list [ota1_sx $x $l $j] $net]; incr j }
-            lappend gx1 [ota1_gx1 $x $l 0]
-            lappend gx2 [ota1_gx2 $x $l [expr {$nf-1}]]
+            foreach net $nets { lappend strips [list [draw_sx $x $l $j] $net]; incr j }
+            lappend gx1 [draw_gx1 $x $l 0]
+            lappend gx2 [draw_gx2 $x $l [expr {$nf-1}]]
         }
         set x [expr {$x + $nf * 0.79 + 0.29 + 0.4}]
     }
     set ::ota1_casn_x [list [expr {$::ota1_xP - $tot/2.0}] [expr {$::ota1_xP + $tot/2.0}]]
     # VCASN strap over the top pads, carried east to a via1 at its end
     set xs1 [lindex $gx1 0]; set xs2 [lindex $gx2 end]
-    ota1_rect metal1 $xs1 [expr {$y0+$w+0.16}] $xs2 [expr {$y0+$w+0.39}]
+    draw_rect metal1 $xs1 [expr {$y0+$w+0.16}] $xs2 [expr {$y0+$w+0.39}]
     set ::ota1_vcasn_x $xs2
     # metal2 tracks: foldp foldn drvp drvn, south to north
     set xa [expr {[lindex $::ota1_casn_x 0] - 0.2}]
@@ -395,7 +224,7 @@ proc ota1_casn {} {
     set i 0
     foreach n {foldp foldn drvp drvn} {
         set ty1 [expr {$y0 + 0.16 + $i * 1.16}]
-        ota1_track $strips $n $ty1 [expr {$ty1 + 0.8}] $xa $xb
+        draw_track $strips $n $ty1 [expr {$ty1 + 0.8}] $xa $xb
         set ::ota1_trC($n) [list $ty1 [expr {$ty1 + 0.8}]]
         incr i
     }
@@ -404,7 +233,7 @@ proc ota1_casn {} {
 # substrate ring around the NMOS (VSS)
 proc ota1_nring {} {
     set ::ota1_nring [list 3.9 119.2 [expr {$::ota1_rowend + 1.5 + 0.6}] 247.8]
-    ota1_ring p {*}$::ota1_nring 0.6
+    draw_ring p {*}$::ota1_nring 0.6
 }
 
 # ---- PMOS: tops, cascodes, tail in the VDD well ------------------------------
@@ -420,29 +249,29 @@ set ::ota1_vring {7.0 45.4 86.76 98.2}
 proc ota1_prow {x0 y0 w l units tapafter} {
     set p [expr {$l + 0.29}]
     set strips {}
-    ota1_mos [lindex $units 0]_dw sky130_fd_pr__pfet_01v8 $w $l 1 $x0 $y0
-    ota1_tie $x0 $y0 $w $l 0 0 top
-    lappend strips [list [ota1_sx $x0 $l 0] VDD]
+    draw_mos [lindex $units 0]_dw sky130_fd_pr__pfet_01v8 $w $l 1 $x0 $y0
+    draw_tie $x0 $y0 $w $l 0 0 top
+    lappend strips [list [draw_sx $x0 $l 0] VDD]
     set x [expr {$x0 + $p}]
     set i 0
     set gx1 ""
     foreach {name net} $units {
-        ota1_mos $name sky130_fd_pr__pfet_01v8 $w $l 2 $x $y0
-        if {$gx1 eq ""} { set gx1 [ota1_gx1 $x $l 0] }
-        set gx2 [ota1_gx2 $x $l 1]
-        lappend strips [list [ota1_sx $x $l 0] VDD] [list [ota1_sx $x $l 1] $net] [list [ota1_sx $x $l 2] VDD]
+        draw_mos $name sky130_fd_pr__pfet_01v8 $w $l 2 $x $y0
+        if {$gx1 eq ""} { set gx1 [draw_gx1 $x $l 0] }
+        set gx2 [draw_gx2 $x $l 1]
+        lappend strips [list [draw_sx $x $l 0] VDD] [list [draw_sx $x $l 1] $net] [list [draw_sx $x $l 2] VDD]
         set x [expr {$x + 2 * $p}]
         if {$i == $tapafter} {
             set xe [expr {$x + 0.29}]
-            ota1_tapstrip n [expr {$xe + 0.27}] $y0 $w
+            draw_tapstrip n [expr {$xe + 0.27}] $y0 $w
             lappend strips [list [expr {$xe + 0.52}] VDD]
             set x [expr {$xe + 0.27 + 0.5 + 0.27}]
         }
         incr i
     }
-    ota1_mos [lindex $units 0]_de sky130_fd_pr__pfet_01v8 $w $l 1 $x $y0
-    ota1_tie $x $y0 $w $l 0 1 top
-    lappend strips [list [ota1_sx $x $l 1] VDD]
+    draw_mos [lindex $units 0]_de sky130_fd_pr__pfet_01v8 $w $l 1 $x $y0
+    draw_tie $x $y0 $w $l 0 1 top
+    lappend strips [list [draw_sx $x $l 1] VDD]
     return [list [expr {$x + $l + 0.58}] $strips $gx1 $gx2]
 }
 
@@ -458,7 +287,7 @@ proc ota1_pmos {} {
     lassign [ota1_prow 8.8 $y0 $w 2 $units 3] xe stops g1 g2
     set ::ota1_tops [list 8.8 $xe $y0 $g1 $g2]
     # tap between the tops and the cascodes
-    ota1_tapstrip n [expr {$xe + 0.27}] $y0 $w
+    draw_tapstrip n [expr {$xe + 0.27}] $y0 $w
     lappend stops [list [expr {$xe + 0.52}] VDD]
     # cascodes xcaspp/xcaspn: fingers p n n p as groups p1 n2 p1 on separate
     # diffusions (drains inside), l=0.5 dummies (all VDD) at the ends
@@ -476,22 +305,22 @@ proc ota1_pmos {} {
     set scas {}
     set cg1 ""
     foreach {n nf nets} $groups {
-        ota1_mos xcasp_$n sky130_fd_pr__pfet_01v8 $wc 0.5 $nf $x $yc
+        draw_mos xcasp_$n sky130_fd_pr__pfet_01v8 $wc 0.5 $nf $x $yc
         if {[string match dum* $n]} {
-            ota1_dummy $x $yc $wc 0.5 top [expr {$ry2 - 0.3}]
+            draw_dummy $x $yc $wc 0.5 top [expr {$ry2 - 0.3}]
         } else {
-            if {$cg1 eq ""} { set cg1 [ota1_gx1 $x 0.5 0] }
-            set cg2 [ota1_gx2 $x 0.5 [expr {$nf-1}]]
+            if {$cg1 eq ""} { set cg1 [draw_gx1 $x 0.5 0] }
+            set cg2 [draw_gx2 $x 0.5 [expr {$nf-1}]]
         }
         set j 0
-        foreach net $nets { lappend scas [list [ota1_sx $x 0.5 $j] $net]; incr j }
+        foreach net $nets { lappend scas [list [draw_sx $x 0.5 $j] $net]; incr j }
         set x [expr {$x + $nf * 0.79 + 0.29 + 0.4}]
     }
     set xc1 [expr {$x - 0.4}]
     set ::ota1_casp [list $xc0 $xc1 $yc $cg1 $cg2]
-    ota1_rect metal1 $cg1 [expr {$yc-0.39}] $cg2 [expr {$yc-0.16}]
+    draw_rect metal1 $cg1 [expr {$yc-0.39}] $cg2 [expr {$yc-0.16}]
     # tap between the cascodes and the tail
-    ota1_tapstrip n [expr {$xc1 + 0.3}] $yc $wc
+    draw_tapstrip n [expr {$xc1 + 0.3}] $yc $wc
     lappend scas [list [expr {$xc1 + 0.55}] VDD]
     # tail xtail: four two-finger units, l=2, 41.625 um fingers
     set wt 41.625
@@ -502,37 +331,37 @@ proc ota1_pmos {} {
     # tail control xtailc: one ten-finger device under the tail, gate cmc
     set xtc [expr {($xt0 + $xte) / 2.0 - (10 * 0.79 + 0.29) / 2.0}]
     set ytc 48.0
-    ota1_mos xtailc sky130_fd_pr__pfet_01v8 4.0 0.5 10 $xtc $ytc
+    draw_mos xtailc sky130_fd_pr__pfet_01v8 4.0 0.5 10 $xtc $ytc
     set stc {}
-    for {set j 0} {$j <= 10} {incr j} { lappend stc [list [ota1_sx $xtc 0.5 $j] [expr {$j % 2 ? "tail" : "VDD"}]] }
+    for {set j 0} {$j <= 10} {incr j} { lappend stc [list [draw_sx $xtc 0.5 $j] [expr {$j % 2 ? "tail" : "VDD"}]] }
     set ::ota1_tailc [list $xtc [expr {$xtc + 8.19}] $ytc]
     # gate straps: VBP on the tops' and the tail's south pads, VCASP on the
     # cascodes', cmc on xtailc's south pads
     lassign $::ota1_tops - - ty0 tg1 tg2
-    ota1_rect metal1 $tg1 [expr {$ty0-0.39}] $tg2 [expr {$ty0-0.16}]
+    draw_rect metal1 $tg1 [expr {$ty0-0.39}] $tg2 [expr {$ty0-0.16}]
     lassign $::ota1_tail - - tly0 lg1 lg2
-    ota1_rect metal1 $lg1 [expr {$tly0-0.39}] $lg2 [expr {$tly0-0.16}]
-    ota1_rect metal1 [ota1_gx1 $xtc 0.5 0] [expr {$ytc-0.39}] [ota1_gx2 $xtc 0.5 9] [expr {$ytc-0.16}]
+    draw_rect metal1 $lg1 [expr {$tly0-0.39}] $lg2 [expr {$tly0-0.16}]
+    draw_rect metal1 [draw_gx1 $xtc 0.5 0] [expr {$ytc-0.39}] [draw_gx2 $xtc 0.5 9] [expr {$ytc-0.16}]
     # ring and well
-    ota1_ring n $rx1 $ry1 $rx2 $ry2 0.6
-    ota1_rect nwell [expr {$rx1-0.18}] [expr {$ry1-0.18}] [expr {$rx2+0.18}] [expr {$ry2+0.18}]
+    draw_ring n $rx1 $ry1 $rx2 $ry2 0.6
+    draw_rect nwell [expr {$rx1-0.18}] [expr {$ry1-0.18}] [expr {$rx2+0.18}] [expr {$ry2+0.18}]
     # metal2 tracks (south to north): drvn drvp srcn srcp VDD
     set xa [expr {8.8 - 0.2}]
     set xcb [expr {$xc1 + 0.2}]
     set all [concat $stops $scas]
-    ota1_track $all VDD 88.5 95.5 $rx1 $rx2
-    ota1_track $stail VDD 88.5 95.5 $rx1 $rx2
-    ota1_sv1 [expr {$rx1+0.3}] 88.8 95.2
-    ota1_sv1 [expr {$rx2-0.3}] 88.8 95.2
-    ota1_track $all srcp 80.0 87.5 $xa $xcb
-    ota1_track $all srcn 71.5 79.0 $xa $xcb
-    ota1_track $scas drvp 63.0 70.5 [expr {$xc0 - 0.2}] $xcb
-    ota1_track $scas drvn 55.0 62.5 [expr {$xc0 - 0.2}] $xcb
-    ota1_track $stail tail 72.0 87.0 [expr {$xt0 - 0.2}] [expr {$xte + 0.2}]
+    draw_track $all VDD 88.5 95.5 $rx1 $rx2
+    draw_track $stail VDD 88.5 95.5 $rx1 $rx2
+    draw_sv1 [expr {$rx1+0.3}] 88.8 95.2
+    draw_sv1 [expr {$rx2-0.3}] 88.8 95.2
+    draw_track $all srcp 80.0 87.5 $xa $xcb
+    draw_track $all srcn 71.5 79.0 $xa $xcb
+    draw_track $scas drvp 63.0 70.5 [expr {$xc0 - 0.2}] $xcb
+    draw_track $scas drvn 55.0 62.5 [expr {$xc0 - 0.2}] $xcb
+    draw_track $stail tail 72.0 87.0 [expr {$xt0 - 0.2}] [expr {$xte + 0.2}]
     # xtailc: tail (south) and VDD (north) tracks; VDD to the ring's east side
-    ota1_track $stc tail 48.2 49.8 [expr {$xtc - 0.2}] [expr {$xtc + 8.39}]
-    ota1_track $stc VDD 50.2 51.8 [expr {$xtc - 0.2}] $rx2
-    ota1_sv1 [expr {$rx2-0.3}] 50.5 51.5
+    draw_track $stc tail 48.2 49.8 [expr {$xtc - 0.2}] [expr {$xtc + 8.39}]
+    draw_track $stc VDD 50.2 51.8 [expr {$xtc - 0.2}] $rx2
+    draw_sv1 [expr {$rx2-0.3}] 50.5 51.5
 }
 
 # ---- input pair xinp/xinn in its own well (body = tail) ----------------------
@@ -548,40 +377,40 @@ proc ota1_pair {} {
     set y0 $::ota1_py0
     set xP $::ota1_xP
     set x0 [expr {$xP - 9.41 / 2.0}]
-    ota1_mos dpw sky130_fd_pr__pfet_01v8_lvt $w 1 1 $x0 $y0
-    ota1_dummy $x0 $y0 $w 1 bot [expr {[lindex $::ota1_pring 1] + 0.3}]
+    draw_mos dpw sky130_fd_pr__pfet_01v8_lvt $w 1 1 $x0 $y0
+    draw_dummy $x0 $y0 $w 1 bot [expr {[lindex $::ota1_pring 1] + 0.3}]
     set xa1 [expr {$x0 + 1.58 + 0.4}]
-    ota1_mos xinp_0 sky130_fd_pr__pfet_01v8_lvt $w 1 1 $xa1 $y0
-    ota1_mos xinn_0 sky130_fd_pr__pfet_01v8_lvt $w 1 2 [expr {$xa1 + 1.29}] $y0
-    ota1_mos xinp_1 sky130_fd_pr__pfet_01v8_lvt $w 1 1 [expr {$xa1 + 3.87}] $y0
+    draw_mos xinp_0 sky130_fd_pr__pfet_01v8_lvt $w 1 1 $xa1 $y0
+    draw_mos xinn_0 sky130_fd_pr__pfet_01v8_lvt $w 1 2 [expr {$xa1 + 1.29}] $y0
+    draw_mos xinp_1 sky130_fd_pr__pfet_01v8_lvt $w 1 1 [expr {$xa1 + 3.87}] $y0
     set xd2 [expr {$xa1 + 5.45 + 0.4}]
-    ota1_mos dpe sky130_fd_pr__pfet_01v8_lvt $w 1 1 $xd2 $y0
-    ota1_dummy $xd2 $y0 $w 1 bot [expr {[lindex $::ota1_pring 1] + 0.3}]
+    draw_mos dpe sky130_fd_pr__pfet_01v8_lvt $w 1 1 $xd2 $y0
+    draw_dummy $xd2 $y0 $w 1 bot [expr {[lindex $::ota1_pring 1] + 0.3}]
     set strips {}
-    foreach j {0 1 2 3 4} n {foldn tail foldp tail foldn} { lappend strips [list [ota1_sx $xa1 1 $j] $n] }
+    foreach j {0 1 2 3 4} n {foldn tail foldp tail foldn} { lappend strips [list [draw_sx $xa1 1 $j] $n] }
     # gates
     set pt [expr {$y0 + $w + 0.16}]
     # B strap (INN) and its via to the INN line
-    ota1_rect metal1 [ota1_gx1 $xa1 1 1] $pt [ota1_gx2 $xa1 1 2] 98.9
-    ota1_v1 [expr {$xP-0.13}] 98.37 [expr {$xP+0.13}] 98.63
+    draw_rect metal1 [draw_gx1 $xa1 1 1] $pt [draw_gx2 $xa1 1 2] 98.9
+    draw_v1 [expr {$xP-0.13}] 98.37 [expr {$xP+0.13}] 98.63
     # A risers (INP) and their vias to the INP line
     foreach k {0 3} {
-        set g1 [ota1_gx1 $xa1 1 $k]; set g2 [ota1_gx2 $xa1 1 $k]
-        ota1_rect metal1 $g1 $pt $g2 99.8
+        set g1 [draw_gx1 $xa1 1 $k]; set g2 [draw_gx2 $xa1 1 $k]
+        draw_rect metal1 $g1 $pt $g2 99.8
         set gc [expr {($g1 + $g2) / 2.0}]
-        ota1_v1 [expr {$gc-0.13}] 99.32 [expr {$gc+0.13}] 99.58
+        draw_v1 [expr {$gc-0.13}] 99.32 [expr {$gc+0.13}] 99.58
     }
-    set ::ota1_pa2 [expr {([ota1_gx1 $xa1 1 3] + [ota1_gx2 $xa1 1 3]) / 2.0 + 0.2}]
+    set ::ota1_pa2 [expr {([draw_gx1 $xa1 1 3] + [draw_gx2 $xa1 1 3]) / 2.0 + 0.2}]
     # ring and well
     lassign $::ota1_pring rx1 ry1 rx2 ry2
-    ota1_ring n $rx1 $ry1 $rx2 $ry2 0.6
-    ota1_rect nwell [expr {$rx1-0.18}] [expr {$ry1-0.18}] [expr {$rx2+0.18}] [expr {$ry2+0.18}]
+    draw_ring n $rx1 $ry1 $rx2 $ry2 0.6
+    draw_rect nwell [expr {$rx1-0.18}] [expr {$ry1-0.18}] [expr {$rx2+0.18}] [expr {$ry2+0.18}]
     # tracks: foldn foldp tail (south to north); tail onto the ring sides
-    ota1_track $strips foldn 45.3 61.5 [expr {$x0 - 0.2}] [expr {$xd2 + 1.78}]
-    ota1_track $strips foldp 62.5 79.5 [expr {$x0 - 0.2}] [expr {$xd2 + 1.78}]
-    ota1_track $strips tail 80.5 97.2 $rx1 $rx2
-    ota1_sv1 [expr {$rx1+0.3}] 80.8 96.9
-    ota1_sv1 [expr {$rx2-0.3}] 80.8 96.9
+    draw_track $strips foldn 45.3 61.5 [expr {$x0 - 0.2}] [expr {$xd2 + 1.78}]
+    draw_track $strips foldp 62.5 79.5 [expr {$x0 - 0.2}] [expr {$xd2 + 1.78}]
+    draw_track $strips tail 80.5 97.2 $rx1 $rx2
+    draw_sv1 [expr {$rx1+0.3}] 80.8 96.9
+    draw_sv1 [expr {$rx2-0.3}] 80.8 96.9
 }
 
 # ---- CMFB: eight tgates, Cc and Cr --------------------------------------------
@@ -610,23 +439,23 @@ proc ota1_cmfb {} {
     foreach {n y1 y2} $::ota1_glines { set gl($n) [list $y1 $y2] }
     foreach {name a b en enb} $::ota1_tg {
         set x0 [expr {9.0 + 3.2 * $k}]
-        ota1_mos ${name}_n sky130_fd_pr__nfet_01v8_lvt 0.42 0.35 1 $x0 $yn {topc 0}
-        ota1_mos ${name}_p sky130_fd_pr__pfet_01v8_lvt 0.84 0.35 1 $x0 $yp {botc 0}
+        draw_mos ${name}_n sky130_fd_pr__nfet_01v8_lvt 0.42 0.35 1 $x0 $yn {topc 0}
+        draw_mos ${name}_p sky130_fd_pr__pfet_01v8_lvt 0.84 0.35 1 $x0 $yp {botc 0}
         # strips through the gap
         foreach xs [list [expr {$x0+0.03}] [expr {$x0+0.67}]] {
-            ota1_rect metal1 $xs $yn [expr {$xs+0.23}] [expr {$yp+0.84}]
+            draw_rect metal1 $xs $yn [expr {$xs+0.23}] [expr {$yp+0.84}]
         }
         # gate risers to their lines
         set gc [expr {$x0 + 0.465}]
         lassign $gl($en) l1 l2
-        ota1_rect metal1 [expr {$x0+0.31}] [expr {$l1-0.1}] [expr {$x0+0.62}] [expr {$yn-0.16}]
-        ota1_v1 [expr {$gc-0.13}] [expr {($l1+$l2)/2.0-0.13}] [expr {$gc+0.13}] [expr {($l1+$l2)/2.0+0.13}]
+        draw_rect metal1 [expr {$x0+0.31}] [expr {$l1-0.1}] [expr {$x0+0.62}] [expr {$yn-0.16}]
+        draw_v1 [expr {$gc-0.13}] [expr {($l1+$l2)/2.0-0.13}] [expr {$gc+0.13}] [expr {($l1+$l2)/2.0+0.13}]
         lassign $gl($enb) l1 l2
-        ota1_rect metal1 [expr {$x0+0.31}] [expr {$yp+0.84+0.16}] [expr {$x0+0.62}] [expr {$l2+0.1}]
-        ota1_v1 [expr {$gc-0.13}] [expr {($l1+$l2)/2.0-0.13}] [expr {$gc+0.13}] [expr {($l1+$l2)/2.0+0.13}]
+        draw_rect metal1 [expr {$x0+0.31}] [expr {$yp+0.84+0.16}] [expr {$x0+0.62}] [expr {$l2+0.1}]
+        draw_v1 [expr {$gc-0.13}] [expr {($l1+$l2)/2.0-0.13}] [expr {$gc+0.13}] [expr {($l1+$l2)/2.0+0.13}]
         incr k
     }
-    foreach {n y1 y2} $::ota1_glines { ota1_rect metal2 8.5 $y1 34.0 $y2 }
+    foreach {n y1 y2} $::ota1_glines { draw_rect metal2 8.5 $y1 34.0 $y2 }
     # strip jogs (y 9.4..9.8) to the via stacks in the spaces
     # space s lies east of column s (s = -1: west of column 0)
     set ys 9.6
@@ -641,45 +470,30 @@ proc ota1_cmfb {} {
         29.135 30.265 31.545 30.265
         32.335 33.13
     } {
-        ota1_rect metal1 [expr {min($xs,$xst)-0.115}] [expr {$ys-0.2}] [expr {max($xs,$xst)+0.115}] [expr {$ys+0.2}]
+        draw_rect metal1 [expr {min($xs,$xst)-0.115}] [expr {$ys-0.2}] [expr {max($xs,$xst)+0.115}] [expr {$ys+0.2}]
     }
     foreach xst {8.2 10.265 13.75 14.8 17.465 20.665 23.865 26.55 27.6 30.265 33.13} {
-        ota1_v12 $xst $ys
+        draw_v12 $xst $ys
     }
     # taps: substrate (VSS) south, n-well (VDD) north; their metal1 runs east
     # to the straps
-    ota1_rect psubdiff 8.5 4.0 33.5 4.6
-    ota1_rect psubdiffcont 8.8 4.215 33.2 4.385
-    ota1_v0 8.8 4.215 33.2 4.385
-    ota1_rect locali 8.7 4.215 33.3 4.385
-    ota1_rect metal1 8.5 4.0 170.0 4.6
-    ota1_rect nwell 7.8 10.9 34.2 16.3
-    ota1_rect nsubdiff 8.5 15.2 33.5 15.8
-    ota1_rect nsubdiffcont 8.8 15.415 33.2 15.585
-    ota1_v0 8.8 15.415 33.2 15.585
-    ota1_rect locali 8.7 15.415 33.3 15.585
-    ota1_rect metal1 8.5 15.2 196.0 15.8
+    draw_rect psubdiff 8.5 4.0 33.5 4.6
+    draw_rect psubdiffcont 8.8 4.215 33.2 4.385
+    draw_v0 8.8 4.215 33.2 4.385
+    draw_rect locali 8.7 4.215 33.3 4.385
+    draw_rect metal1 8.5 4.0 170.0 4.6
+    draw_rect nwell 7.8 10.9 34.2 16.3
+    draw_rect nsubdiff 8.5 15.2 33.5 15.8
+    draw_rect nsubdiffcont 8.8 15.415 33.2 15.585
+    draw_v0 8.8 15.415 33.2 15.585
+    draw_rect locali 8.7 15.415 33.3 15.585
+    draw_rect metal1 8.5 15.2 196.0 15.8
     # capacitors: Cr (7.07) over the tgates, Cc (10) near xtailc; the p-side
     # ones flipped so that the top plates face the centre
-    ota1_cap xcrp 7.07 9.5 23.5 1
-    ota1_cap xcrn 7.07 22.9 23.5 0
-    ota1_cap xccp 10 62.0 23.5 1
-    ota1_cap xccn 10 75.0 23.5 0
-}
-
-# a MIM at bounding-box lower-left (x, y); flip puts the bottom-plate strip west
-proc ota1_cap {name s x y flip} {
-    box values [ota1_um $x] [ota1_um $y] [ota1_um $x] [ota1_um $y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $s l $s
-    select cell $name
-    if {$flip} {
-        set bb [box values]
-        sideways
-        select cell $name
-        set b2 [box values]
-        move e [expr {[lindex $bb 0] - [lindex $b2 0]}]i
-    }
-    select clear
+    draw_cap xcrp 7.07 9.5 23.5 1
+    draw_cap xcrn 7.07 22.9 23.5 0
+    draw_cap xccp 10 62.0 23.5 1
+    draw_cap xccn 10 75.0 23.5 0
 }
 
 # ---- wiring between the blocks ----------------------------------------------
@@ -690,7 +504,7 @@ proc ota1_route {} {
     set fp [list [expr {$xP-3.0}] [expr {$xP-1.5}]]
     set fn [list [expr {$xP+1.5}] [expr {$xP+3.0}]]
     set ytop [lindex $::ota1_trB(foldp) 1]
-    foreach r [list $fp $fn] { ota1_rect metal3 [lindex $r 0] 45.3 [lindex $r 1] $ytop }
+    foreach r [list $fp $fn] { draw_rect metal3 [lindex $r 0] 45.3 [lindex $r 1] $ytop }
     set trs [list foldn 45.3 61.5 foldp 62.5 79.5 \
         foldp {*}$::ota1_trC(foldp) foldn {*}$::ota1_trC(foldn) \
         foldp {*}$::ota1_trA(foldp) foldn {*}$::ota1_trA(foldn) \
@@ -698,214 +512,214 @@ proc ota1_route {} {
     foreach {n y1 y2} $trs {
         set r [expr {$n eq "foldp" ? $fp : $fn}]
         set d [expr {($y2 - $y1) > 2 ? 0.5 : 0.12}]
-        ota1_v2 [expr {[lindex $r 0]+0.1}] [expr {$y1+$d}] [expr {[lindex $r 1]-0.1}] [expr {$y2-$d}]
+        draw_v2 [expr {[lindex $r 0]+0.1}] [expr {$y1+$d}] [expr {[lindex $r 1]-0.1}] [expr {$y2-$d}]
     }
     # -- mid nets: risers joining the rows' mid tracks
     foreach {n xm} [list midp [expr {$xP-14.25}] midn [expr {$xP+14.25}]] {
-        ota1_rect metal3 [expr {$xm-0.75}] [lindex $::ota1_trA(midp) 0] [expr {$xm+0.75}] [lindex $::ota1_trB(midp) 1]
+        draw_rect metal3 [expr {$xm-0.75}] [lindex $::ota1_trA(midp) 0] [expr {$xm+0.75}] [lindex $::ota1_trB(midp) 1]
         foreach t [list $::ota1_trA($n) $::ota1_trB($n)] {
-            ota1_v2 [expr {$xm-0.65}] [expr {[lindex $t 0]+0.5}] [expr {$xm+0.65}] [expr {[lindex $t 1]-0.5}]
+            draw_v2 [expr {$xm-0.65}] [expr {[lindex $t 0]+0.5}] [expr {$xm+0.65}] [expr {[lindex $t 1]-0.5}]
         }
     }
     # -- tail: tail device's track to the pair's over the wells' gap; xtailc's
     #    tail track up to the tail device's
     lassign $::ota1_tail xt0 xte
-    ota1_rect metal2 [expr {$xte - 0.5}] 80.5 [expr {[lindex $::ota1_pring 0] + 0.6}] 87.0
+    draw_rect metal2 [expr {$xte - 0.5}] 80.5 [expr {[lindex $::ota1_pring 0] + 0.6}] 87.0
     lassign $::ota1_tailc xtc
     set xk [expr {$xtc + 1.0}]
-    ota1_rect metal3 [expr {$xk-0.35}] 48.35 [expr {$xk+0.35}] 86.55
-    ota1_v2 [expr {$xk-0.3}] 48.45 [expr {$xk+0.3}] 49.55
-    ota1_v2 [expr {$xk-0.3}] 72.5 [expr {$xk+0.3}] 86.5
+    draw_rect metal3 [expr {$xk-0.35}] 48.35 [expr {$xk+0.35}] 86.55
+    draw_v2 [expr {$xk-0.3}] 48.45 [expr {$xk+0.3}] 49.55
+    draw_v2 [expr {$xk-0.3}] 72.5 [expr {$xk+0.3}] 86.5
     # -- drv: casp tracks -> metal3 risers -> casn tracks (extended west);
     #    probe resistors beside the risers
     lassign $::ota1_casp xc0 xc1
     set xdn [expr {$xc0 + 1.3}]
     set xdp [expr {$xc1 - 1.6}]
     set tdp $::ota1_trC(drvp); set tdn $::ota1_trC(drvn)
-    ota1_rect metal3 [expr {$xdn-0.6}] 55.0 [expr {$xdn+0.6}] [lindex $tdn 1]
-    ota1_rect metal3 [expr {$xdp-0.6}] 63.0 [expr {$xdp+0.6}] [lindex $tdp 1]
-    ota1_v2 [expr {$xdn-0.5}] 55.5 [expr {$xdn+0.5}] 62.0
-    ota1_v2 [expr {$xdp-0.5}] 63.5 [expr {$xdp+0.5}] 70.0
+    draw_rect metal3 [expr {$xdn-0.6}] 55.0 [expr {$xdn+0.6}] [lindex $tdn 1]
+    draw_rect metal3 [expr {$xdp-0.6}] 63.0 [expr {$xdp+0.6}] [lindex $tdp 1]
+    draw_v2 [expr {$xdn-0.5}] 55.5 [expr {$xdn+0.5}] 62.0
+    draw_v2 [expr {$xdp-0.5}] 63.5 [expr {$xdp+0.5}] 70.0
     set cx0 [lindex $::ota1_casn_x 0]
-    ota1_rect metal2 [expr {$xdn-0.7}] [lindex $tdn 0] [expr {$cx0 + 0.5}] [lindex $tdn 1]
-    ota1_rect metal2 [expr {$xdp-0.7}] [lindex $tdp 0] [expr {$cx0 + 0.5}] [lindex $tdp 1]
-    ota1_v2 [expr {$xdn-0.5}] [expr {[lindex $tdn 0]+0.12}] [expr {$xdn+0.5}] [expr {[lindex $tdn 1]-0.12}]
-    ota1_v2 [expr {$xdp-0.5}] [expr {[lindex $tdp 0]+0.12}] [expr {$xdp+0.5}] [expr {[lindex $tdp 1]-0.12}]
+    draw_rect metal2 [expr {$xdn-0.7}] [lindex $tdn 0] [expr {$cx0 + 0.5}] [lindex $tdn 1]
+    draw_rect metal2 [expr {$xdp-0.7}] [lindex $tdp 0] [expr {$cx0 + 0.5}] [lindex $tdp 1]
+    draw_v2 [expr {$xdn-0.5}] [expr {[lindex $tdn 0]+0.12}] [expr {$xdn+0.5}] [expr {[lindex $tdn 1]-0.12}]
+    draw_v2 [expr {$xdp-0.5}] [expr {[lindex $tdp 0]+0.12}] [expr {$xdp+0.5}] [expr {[lindex $tdp 1]-0.12}]
     # probe resistors: 2 x 4 um metal1, drv at the south end, OUT at the north
     set yr 104.0
     foreach {name xr xd} [list rproben [expr {$xdn - 4.0}] $xdn rprobep [expr {$xdp + 2.0}] $xdp] {
-        box values [ota1_um $xr] [ota1_um $yr] [ota1_um $xr] [ota1_um $yr]
+        box values [draw_um $xr] [draw_um $yr] [draw_um $xr] [draw_um $yr]
         magic::gencell sky130::sky130_fd_pr__res_generic_m1 $name w 2 l 4
-        ota1_rect metal1 [expr {min($xr,$xd-0.3)}] [expr {$yr-0.6}] [expr {max($xr+2.0,$xd+0.3)}] [expr {$yr+0.285}]
-        ota1_v12 $xd [expr {$yr-0.3}]
-        ota1_rect metal1 $xr [expr {$yr+4.285}] [expr {$xr+2.0}] [expr {$yr+5.3}]
-        ota1_v12 [expr {$xr+1.0}] [expr {$yr+5.0}]
-        ota1_v3 [expr {$xr+0.84}] [expr {$yr+4.84}] [expr {$xr+1.16}] [expr {$yr+5.16}]
-        ota1_rect metal3 [expr {$xr+0.7}] [expr {$yr+4.7}] [expr {$xr+1.3}] [expr {$yr+5.3}]
+        draw_rect metal1 [expr {min($xr,$xd-0.3)}] [expr {$yr-0.6}] [expr {max($xr+2.0,$xd+0.3)}] [expr {$yr+0.285}]
+        draw_v12 $xd [expr {$yr-0.3}]
+        draw_rect metal1 $xr [expr {$yr+4.285}] [expr {$xr+2.0}] [expr {$yr+5.3}]
+        draw_v12 [expr {$xr+1.0}] [expr {$yr+5.0}]
+        draw_v3 [expr {$xr+0.84}] [expr {$yr+4.84}] [expr {$xr+1.16}] [expr {$yr+5.16}]
+        draw_rect metal3 [expr {$xr+0.7}] [expr {$yr+4.7}] [expr {$xr+1.3}] [expr {$yr+5.3}]
     }
     # OUT lines (metal4) to the west pins, and risers (metal3) down the west
     # edge to the CMFB
     set xrn [expr {$xdn - 3.0}]; set xrp [expr {$xdp + 3.0}]
-    ota1_rect metal4 [expr {$xrn-0.3}] 108.7 [expr {$xrn+0.3}] 112.0
-    ota1_rect metal4 0.3 110.0 [expr {$xrn+0.3}] 112.0
-    ota1_rect metal4 [expr {$xrp-0.3}] 108.7 [expr {$xrp+0.3}] 118.0
-    ota1_rect metal4 0.3 116.0 [expr {$xrp+0.3}] 118.0
-    ota1_v3 0.4 110.4 1.6 111.6
-    ota1_v3 0.4 116.4 1.6 117.6
-    ota1_rect metal3 2.0 110.0 3.5 112.0
-    ota1_rect metal3 2.5 20.0 3.5 112.0
-    ota1_rect metal3 2.0 116.0 5.5 118.0
-    ota1_rect metal3 4.5 21.2 5.5 118.0
-    ota1_v2 2.6 20.1 3.4 20.5
-    ota1_v2 4.6 21.3 5.4 21.7
-    ota1_rect metal2 2.5 20.0 88.0 20.6
-    ota1_rect metal2 4.5 21.2 62.0 21.8
+    draw_rect metal4 [expr {$xrn-0.3}] 108.7 [expr {$xrn+0.3}] 112.0
+    draw_rect metal4 0.3 110.0 [expr {$xrn+0.3}] 112.0
+    draw_rect metal4 [expr {$xrp-0.3}] 108.7 [expr {$xrp+0.3}] 118.0
+    draw_rect metal4 0.3 116.0 [expr {$xrp+0.3}] 118.0
+    draw_v3 0.4 110.4 1.6 111.6
+    draw_v3 0.4 116.4 1.6 117.6
+    draw_rect metal3 2.0 110.0 3.5 112.0
+    draw_rect metal3 2.5 20.0 3.5 112.0
+    draw_rect metal3 2.0 116.0 5.5 118.0
+    draw_rect metal3 4.5 21.2 5.5 118.0
+    draw_v2 2.6 20.1 3.4 20.5
+    draw_v2 4.6 21.3 5.4 21.7
+    draw_rect metal2 2.5 20.0 88.0 20.6
+    draw_rect metal2 4.5 21.2 62.0 21.8
     # OUT to the tgates, and to the Cc bottom plates (metal3 tabs outside the plates)
     foreach {x y1 y2} {14.8 9.6 21.7 26.55 9.6 20.5} {
-        ota1_rect metal3 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
-        ota1_v2 [expr {$x-0.2}] [expr {$y2-0.4}] [expr {$x+0.2}] $y2
+        draw_rect metal3 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+        draw_v2 [expr {$x-0.2}] [expr {$y2-0.4}] [expr {$x+0.2}] $y2
     }
-    ota1_rect metal2 61.0 21.2 61.9 25.0
-    ota1_v2 61.1 24.2 61.8 24.9
-    ota1_rect metal3 60.8 24.0 62.1 25.1
-    ota1_rect metal2 87.0 20.0 87.9 25.0
-    ota1_v2 87.1 24.2 87.8 24.9
-    ota1_rect metal3 86.8 24.0 88.1 25.1
+    draw_rect metal2 61.0 21.2 61.9 25.0
+    draw_v2 61.1 24.2 61.8 24.9
+    draw_rect metal3 60.8 24.0 62.1 25.1
+    draw_rect metal2 87.0 20.0 87.9 25.0
+    draw_v2 87.1 24.2 87.8 24.9
+    draw_rect metal3 86.8 24.0 88.1 25.1
     # -- inputs: metal2 lines from the pair's straps to the west pins
-    ota1_rect metal2 0.3 98.2 [expr {$xP+0.2}] 98.8
-    ota1_rect metal2 0.3 99.15 $::ota1_pa2 99.75
-    ota1_rect metal3 0.0 94.0 2.0 98.74
-    ota1_v2 0.5 98.36 1.5 98.64
-    ota1_rect metal3 0.0 99.21 2.0 102.0
-    ota1_v2 0.5 99.31 1.5 99.59
+    draw_rect metal2 0.3 98.2 [expr {$xP+0.2}] 98.8
+    draw_rect metal2 0.3 99.15 $::ota1_pa2 99.75
+    draw_rect metal3 0.0 94.0 2.0 98.74
+    draw_v2 0.5 98.36 1.5 98.64
+    draw_rect metal3 0.0 99.21 2.0 102.0
+    draw_v2 0.5 99.31 1.5 99.59
     # -- CMFB nets
     # Cr: top plates over metal4 from via3 beside the tgate stacks; bottom
     # plates by metal3 risers
     # (via3 held 1.4 um below the plates: capm.11)
-    ota1_rect metal3 10.065 9.6 10.465 22.1
-    ota1_rect metal3 10.065 21.5 11.83 22.1
-    ota1_v3 11.33 21.6 11.73 22.0
-    ota1_rect metal4 11.33 21.55 11.93 25.0
-    ota1_rect metal3 30.065 9.6 30.465 22.1
-    ota1_rect metal3 29.5 21.5 30.465 22.1
-    ota1_v3 29.6 21.6 30.0 22.0
-    ota1_rect metal4 29.4 21.55 30.0 25.0
-    ota1_rect metal3 17.265 9.6 17.665 24.0
-    ota1_rect metal3 23.665 9.6 24.065 24.0
+    draw_rect metal3 10.065 9.6 10.465 22.1
+    draw_rect metal3 10.065 21.5 11.83 22.1
+    draw_v3 11.33 21.6 11.73 22.0
+    draw_rect metal4 11.33 21.55 11.93 25.0
+    draw_rect metal3 30.065 9.6 30.465 22.1
+    draw_rect metal3 29.5 21.5 30.465 22.1
+    draw_v3 29.6 21.6 30.0 22.0
+    draw_rect metal4 29.4 21.55 30.0 25.0
+    draw_rect metal3 17.265 9.6 17.665 24.0
+    draw_rect metal3 23.665 9.6 24.065 24.0
     # VBCM / VCM lines to their pins
     foreach x {13.75 27.6} {
-        ota1_rect metal3 [expr {$x-0.2}] 3.0 [expr {$x+0.2}] 9.6
-        ota1_v2 [expr {$x-0.2}] 3.06 [expr {$x+0.2}] 3.44
+        draw_rect metal3 [expr {$x-0.2}] 3.0 [expr {$x+0.2}] 9.6
+        draw_v2 [expr {$x-0.2}] 3.06 [expr {$x+0.2}] 3.44
     }
-    ota1_rect metal2 13.5 3.0 68.0 3.5
-    ota1_rect metal3 66.0 0.0 68.0 3.5
-    ota1_v2 66.2 3.11 67.8 3.39
-    ota1_rect metal3 20.465 2.0 20.865 9.6
-    ota1_v2 20.465 2.06 20.865 2.44
-    ota1_rect metal2 20.4 2.0 62.0 2.5
-    ota1_rect metal3 60.0 0.0 62.0 2.5
-    ota1_v2 60.2 2.11 61.8 2.39
+    draw_rect metal2 13.5 3.0 68.0 3.5
+    draw_rect metal3 66.0 0.0 68.0 3.5
+    draw_v2 66.2 3.11 67.8 3.39
+    draw_rect metal3 20.465 2.0 20.865 9.6
+    draw_v2 20.465 2.06 20.865 2.44
+    draw_rect metal2 20.4 2.0 62.0 2.5
+    draw_rect metal3 60.0 0.0 62.0 2.5
+    draw_v2 60.2 2.11 61.8 2.39
     # clocks
     foreach {pin x1 x2} {P1 34 36 P2 46 48 P1B 40 42 P2B 52 54} {
         foreach {n y1 y2} $::ota1_glines { if {$n eq $pin} break }
-        ota1_rect metal2 8.5 $y1 $x2 $y2
-        ota1_rect metal3 $x1 0.0 $x2 $y2
-        ota1_v2 [expr {$x1+0.2}] [expr {($y1+$y2)/2.0-0.14}] [expr {$x2-0.2}] [expr {($y1+$y2)/2.0+0.14}]
+        draw_rect metal2 8.5 $y1 $x2 $y2
+        draw_rect metal3 $x1 0.0 $x2 $y2
+        draw_v2 [expr {$x1+0.2}] [expr {($y1+$y2)/2.0-0.14}] [expr {$x2-0.2}] [expr {($y1+$y2)/2.0+0.14}]
     }
     # cmc: tgate stacks -> metal4 line (south) -> riser between the Cc top
     # plates (bridged) -> xtailc's gate strap
     foreach x {8.2 33.13} {
-        ota1_rect metal3 [expr {$x-0.2}] 2.8 [expr {$x+0.2}] 9.6
-        ota1_v3 [expr {$x-0.16}] 2.84 [expr {$x+0.16}] 3.16
+        draw_rect metal3 [expr {$x-0.2}] 2.8 [expr {$x+0.2}] 9.6
+        draw_v3 [expr {$x-0.16}] 2.84 [expr {$x+0.16}] 3.16
     }
-    ota1_rect metal4 7.9 2.6 75.0 3.4
+    draw_rect metal4 7.9 2.6 75.0 3.4
     # riser 0.4+ um from both plates (met4.5b), bridged over their height
-    ota1_rect metal4 73.95 2.6 74.95 47.66
-    ota1_rect metal4 73.4 23.9 75.45 33.5
-    set xs [expr {[ota1_gx1 $xtc 0.5 6] + 0.23}]
-    ota1_v1 [expr {$xs-0.13}] 47.32 [expr {$xs+0.13}] 47.58
-    ota1_v2 [expr {$xs-0.14}] 47.31 [expr {$xs+0.14}] 47.59
-    ota1_v3 [expr {$xs-0.16}] 47.29 [expr {$xs+0.16}] 47.61
-    ota1_rect metal3 [expr {$xs-0.3}] 47.15 [expr {$xs+0.3}] 47.75
-    ota1_rect metal4 [expr {min(73.95,$xs-0.21)}] 47.0 [expr {max(74.95,$xs+0.21)}] 47.66
+    draw_rect metal4 73.95 2.6 74.95 47.66
+    draw_rect metal4 73.4 23.9 75.45 33.5
+    set xs [expr {[draw_gx1 $xtc 0.5 6] + 0.23}]
+    draw_v1 [expr {$xs-0.13}] 47.32 [expr {$xs+0.13}] 47.58
+    draw_v2 [expr {$xs-0.14}] 47.31 [expr {$xs+0.14}] 47.59
+    draw_v3 [expr {$xs-0.16}] 47.29 [expr {$xs+0.16}] 47.61
+    draw_rect metal3 [expr {$xs-0.3}] 47.15 [expr {$xs+0.3}] 47.75
+    draw_rect metal4 [expr {min(73.95,$xs-0.21)}] 47.0 [expr {max(74.95,$xs+0.21)}] 47.66
     # -- biases
     # VBP: bus (metal2) from its pin; risers to the tops' and the tail's straps
-    ota1_rect metal3 124.0 0.0 126.0 42.0
-    ota1_rect metal2 19.5 41.0 126.0 42.0
-    ota1_v2 124.2 41.1 125.8 41.9
+    draw_rect metal3 124.0 0.0 126.0 42.0
+    draw_rect metal2 19.5 41.0 126.0 42.0
+    draw_v2 124.2 41.1 125.8 41.9
     lassign $::ota1_tops - - ty0
     lassign $::ota1_tail - - tly0 lg1
     foreach {x yt} [list 20.0 [expr {$ty0-0.55}] [expr {$lg1+1.7}] [expr {$tly0-0.55}]] {
-        ota1_rect metal3 [expr {$x-0.2}] 41.0 [expr {$x+0.2}] $yt
-        ota1_v2 [expr {$x-0.2}] 41.2 [expr {$x+0.2}] 41.8
-        ota1_v12 $x $yt
-        ota1_rect metal1 [expr {$x-0.16}] $yt [expr {$x+0.16}] [expr {$yt+0.39}]
+        draw_rect metal3 [expr {$x-0.2}] 41.0 [expr {$x+0.2}] $yt
+        draw_v2 [expr {$x-0.2}] 41.2 [expr {$x+0.2}] 41.8
+        draw_v12 $x $yt
+        draw_rect metal1 [expr {$x-0.16}] $yt [expr {$x+0.16}] [expr {$yt+0.39}]
     }
     # VCASP
-    ota1_rect metal3 130.0 0.0 132.0 40.5
+    draw_rect metal3 130.0 0.0 132.0 40.5
     lassign $::ota1_casp - - yc cg1 cg2
     set xv [expr {($cg1 + $cg2) / 2.0}]
-    ota1_rect metal2 [expr {$xv-0.3}] 39.5 132.0 40.5
-    ota1_v2 130.2 39.6 131.8 40.4
-    ota1_rect metal3 [expr {$xv-0.2}] 39.5 [expr {$xv+0.2}] [expr {$yc-0.55}]
-    ota1_v2 [expr {$xv-0.2}] 39.7 [expr {$xv+0.2}] 40.3
-    ota1_v12 $xv [expr {$yc-0.55}]
-    ota1_rect metal1 [expr {$xv-0.3}] [expr {$yc-0.75}] [expr {$xv+0.3}] [expr {$yc-0.16}]
+    draw_rect metal2 [expr {$xv-0.3}] 39.5 132.0 40.5
+    draw_v2 130.2 39.6 131.8 40.4
+    draw_rect metal3 [expr {$xv-0.2}] 39.5 [expr {$xv+0.2}] [expr {$yc-0.55}]
+    draw_v2 [expr {$xv-0.2}] 39.7 [expr {$xv+0.2}] 40.3
+    draw_v12 $xv [expr {$yc-0.55}]
+    draw_rect metal1 [expr {$xv-0.3}] [expr {$yc-0.75}] [expr {$xv+0.3}] [expr {$yc-0.16}]
     # VCASN: pin riser, metal2 east of the cascode row, riser on the strap's end
-    ota1_rect metal3 136.0 0.0 138.0 127.2
-    ota1_rect metal2 [expr {$::ota1_vcasn_x-0.35}] 126.4 138.0 127.2
-    ota1_v2 136.2 126.5 137.8 127.1
+    draw_rect metal3 136.0 0.0 138.0 127.2
+    draw_rect metal2 [expr {$::ota1_vcasn_x-0.35}] 126.4 138.0 127.2
+    draw_v2 136.2 126.5 137.8 127.1
     set yc0 [expr {$::ota1_yC + 4.6}]
-    ota1_rect metal1 [expr {$::ota1_vcasn_x-0.32}] [expr {$yc0+0.16}] $::ota1_vcasn_x 127.3
-    ota1_v1 [expr {$::ota1_vcasn_x-0.29}] 126.67 [expr {$::ota1_vcasn_x-0.03}] 126.93
+    draw_rect metal1 [expr {$::ota1_vcasn_x-0.32}] [expr {$yc0+0.16}] $::ota1_vcasn_x 127.3
+    draw_v1 [expr {$::ota1_vcasn_x-0.29}] 126.67 [expr {$::ota1_vcasn_x-0.03}] 126.93
     # VBN: pin riser to the strap between the sink rows
-    ota1_rect metal3 142.0 0.0 144.0 [expr {$::ota1_vbn_y + 0.3}]
-    ota1_v1 142.3 [expr {$::ota1_vbn_y-0.3}] 143.7 [expr {$::ota1_vbn_y+0.3}]
-    ota1_v2 142.3 [expr {$::ota1_vbn_y-0.3}] 143.7 [expr {$::ota1_vbn_y+0.3}]
+    draw_rect metal3 142.0 0.0 144.0 [expr {$::ota1_vbn_y + 0.3}]
+    draw_v1 142.3 [expr {$::ota1_vbn_y-0.3}] 143.7 [expr {$::ota1_vbn_y+0.3}]
+    draw_v2 142.3 [expr {$::ota1_vbn_y-0.3}] 143.7 [expr {$::ota1_vbn_y+0.3}]
     # -- VSS strap: CMFB tap line, NMOS ring, sink VSS tracks
     lassign $::ota1_nring nx1 ny1 nx2 ny2
-    ota1_rect metal3 150.0 0.0 170.0 $ny2
-    ota1_v1 151.0 4.17 169.0 4.43
-    ota1_v2 151.0 4.16 169.0 4.44
-    ota1_v1 151.0 [expr {$ny1+0.17}] [expr {$nx2-0.8}] [expr {$ny1+0.43}]
-    ota1_v2 151.0 [expr {$ny1+0.16}] [expr {$nx2-0.8}] [expr {$ny1+0.44}]
-    ota1_v1 [expr {$nx2-0.43}] [expr {$ny1+0.8}] [expr {$nx2-0.17}] [expr {$ny2-0.8}]
-    ota1_v2 [expr {$nx2-0.44}] [expr {$ny1+0.8}] [expr {$nx2-0.16}] [expr {$ny2-0.8}]
+    draw_rect metal3 150.0 0.0 170.0 $ny2
+    draw_v1 151.0 4.17 169.0 4.43
+    draw_v2 151.0 4.16 169.0 4.44
+    draw_v1 151.0 [expr {$ny1+0.17}] [expr {$nx2-0.8}] [expr {$ny1+0.43}]
+    draw_v2 151.0 [expr {$ny1+0.16}] [expr {$nx2-0.8}] [expr {$ny1+0.44}]
+    draw_v1 [expr {$nx2-0.43}] [expr {$ny1+0.8}] [expr {$nx2-0.17}] [expr {$ny2-0.8}]
+    draw_v2 [expr {$nx2-0.44}] [expr {$ny1+0.8}] [expr {$nx2-0.16}] [expr {$ny2-0.8}]
     foreach t [list $::ota1_trA(VSS) $::ota1_trB(VSS)] {
-        ota1_v2 151.0 [expr {[lindex $t 0]+0.5}] 167.0 [expr {[lindex $t 1]-0.5}]
-        ota1_rect metal2 $nx1 [lindex $t 0] $nx2 [lindex $t 1]
-        ota1_sv1 [expr {$nx1+0.3}] [expr {[lindex $t 0]+0.2}] [expr {[lindex $t 1]-0.2}]
+        draw_v2 151.0 [expr {[lindex $t 0]+0.5}] 167.0 [expr {[lindex $t 1]-0.5}]
+        draw_rect metal2 $nx1 [lindex $t 0] $nx2 [lindex $t 1]
+        draw_sv1 [expr {$nx1+0.3}] [expr {[lindex $t 0]+0.2}] [expr {[lindex $t 1]-0.2}]
     }
     # -- VDD strap: CMFB n-tap line, metal4 over the PMOS onto the VDD track
-    ota1_rect metal3 176.0 0.0 196.0 95.0
-    ota1_v1 177.0 15.37 195.0 15.63
-    ota1_v2 177.0 15.36 195.0 15.64
-    ota1_rect metal4 7.5 88.5 196.0 95.0
-    ota1_v3 177.0 89.0 195.0 94.5
+    draw_rect metal3 176.0 0.0 196.0 95.0
+    draw_v1 177.0 15.37 195.0 15.63
+    draw_v2 177.0 15.36 195.0 15.64
+    draw_rect metal4 7.5 88.5 196.0 95.0
+    draw_v3 177.0 89.0 195.0 94.5
     foreach x {15.0 40.0 80.0} {
-        ota1_v2 [expr {$x-1.0}] 89.0 [expr {$x+1.0}] 95.0
-        ota1_v3 [expr {$x-1.0}] 89.0 [expr {$x+1.0}] 94.5
+        draw_v2 [expr {$x-1.0}] 89.0 [expr {$x+1.0}] 95.0
+        draw_v3 [expr {$x-1.0}] 89.0 [expr {$x+1.0}] 94.5
     }
 }
 
 # internal net names, for reading the extraction
 proc ota1_labels {} {
     set xP $::ota1_xP
-    ota1_label foldp metal3 [expr {$xP-2.25}] 100.0
-    ota1_label foldn metal3 [expr {$xP+2.25}] 100.0
-    ota1_label tail metal2 [expr {$xP}] 90.0
-    ota1_label cmc metal4 74.5 20.0
-    ota1_label crtp metal3 10.265 15.0
-    ota1_label crbp metal3 17.465 15.0
-    ota1_label crtn metal3 30.265 15.0
-    ota1_label crbn metal3 23.865 15.0
+    draw_label foldp metal3 [expr {$xP-2.25}] 100.0
+    draw_label foldn metal3 [expr {$xP+2.25}] 100.0
+    draw_label tail metal2 [expr {$xP}] 90.0
+    draw_label cmc metal4 74.5 20.0
+    draw_label crtp metal3 10.265 15.0
+    draw_label crbp metal3 17.465 15.0
+    draw_label crtn metal3 30.265 15.0
+    draw_label crbn metal3 23.865 15.0
     lassign $::ota1_casp xc0 xc1
-    ota1_label drvn metal3 [expr {$xc0 + 1.3}] 100.0
-    ota1_label drvp metal3 [expr {$xc1 - 1.6}] 100.0
-    ota1_label srcp metal2 20.0 84.0
-    ota1_label srcn metal2 20.0 75.0
-    ota1_label midp metal3 [expr {$xP-14.25}] 190.0
-    ota1_label midn metal3 [expr {$xP+14.25}] 190.0
+    draw_label drvn metal3 [expr {$xc0 + 1.3}] 100.0
+    draw_label drvp metal3 [expr {$xc1 - 1.6}] 100.0
+    draw_label srcp metal2 20.0 84.0
+    draw_label srcn metal2 20.0 75.0
+    draw_label midp metal3 [expr {$xP-14.25}] 190.0
+    draw_label midn metal3 [expr {$xP+14.25}] 190.0
 }
 
 proc draw_ota1 {} {
@@ -920,70 +734,17 @@ proc draw_ota1 {} {
     ota1_route
     ota1_labels
     foreach {name idx x1 y1 x2 y2 use} $::ota1_pins {
-        ota1_pin $name metal3 $idx $x1 $y1 $x2 $y2 $use
+        draw_pin $name metal3 $idx $x1 $y1 $x2 $y2 $use
     }
-    ota1_outline
+    draw_outline $::ota1_W $::ota1_H
     select clear
 }
 
-# the abutment box (prBoundary in GDS): set last, once the grid scale is final
-proc ota1_outline {} {
-    box values 0um 0um [ota1_um $::ota1_W] [ota1_um $::ota1_H]
-    set bv [box values]
-    # FIXED_BBOX is read in lambda (two internal units) when GDS is written
-    property FIXED_BBOX [lmap v $bv {expr {$v / 2}}]
-}
 # ============================================================================
 # int1
 # ============================================================================
 
-# ---- helpers ------------------------------------------------------------------
-proc int1_i {v} { return [expr {int(round($v * 200.0))}] }
-
-proc int1_box {x1 y1 x2 y2} {
-    box values [int1_i [expr {min($x1,$x2)}]] [int1_i [expr {min($y1,$y2)}]] \
-        [int1_i [expr {max($x1,$x2)}]] [int1_i [expr {max($y1,$y2)}]]
-}
-
-# paint LAYER on x1 y1 x2 y2 (um)
-proc int1_rect {layer x1 y1 x2 y2} {
-    int1_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# a via of KIND (via1 via2 via3) centred on x y, w x h um of cut area,
-# drawn by the kit's own sky130::KIND_draw with its metal enclosures
-proc int1_via {kind x y {w 0.4} {h 0.4}} {
-    int1_box [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
-    sky130::${kind}_draw
-}
-
-# a port: metal rectangle, label and port index in the schematic's order
-proc int1_pin {name layer x1 y1 x2 y2} {
-    int1_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make [expr {[lsearch $::int1_ports $name] + 1}]
-    port use [expr {$name eq "VDD" ? "power" : ($name eq "VSS" ? "ground" : "signal")}]
-    port class inout
-}
-
-# place a kit device NAME from generator GEN (PARAMS) with its origin at x y;
-# returns the FIXED_BBOX half sizes {gx gy} in um (the guard ring centre line)
-proc int1_dev {name gen params x y} {
-    select clear
-    box values 0 0 0 0
-    eval [list magic::gencell sky130::$gen $name] $params
-    set fb [cellname property [instance list celldef $name] FIXED_BBOX]
-    select clear
-    select cell $name
-    set dx [expr {[int1_i $x] + [lindex $fb 0]}]
-    set dy [expr {[int1_i $y] + [lindex $fb 1]}]
-    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
-    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
-    select clear
-    return [list [expr {[lindex $fb 2] / 200.0}] [expr {[lindex $fb 3] / 200.0}]]
-}
-
+# ---- ports, in the schematic's order ------------------------------------------
 set int1_ports {VDD VSS INP INN REFP REFN VCM VTP OUTP OUTN P1 P1B P1D P1DB P2 P2B
     P2D P2DB RP RPB RN RNB VBCM VBN VBP VCASN VCASP}
 
@@ -1142,10 +903,10 @@ for {set j -4} {$j <= 4} {incr j} {
         } else {
             set nm xdum_[expr {$i + 2}]_[expr {$j + 4}]
         }
-        int1_dev $nm sky130_fd_pr__cap_mim_m3_1 {w 15.66 l 15.66} $x $y
+        draw_idev $nm sky130_fd_pr__cap_mim_m3_1 {w 15.66 l 15.66} $x $y
         if {!$core} {
             # dummy: top plate tied to its own bottom plate
-            int1_rect metal4 [expr {$x + 6.5}] [expr {$y - 2.0}] [expr {$x + 8.5}] [expr {$y + 2.0}]
+            draw_irect metal4 [expr {$x + 6.5}] [expr {$y - 2.0}] [expr {$x + 8.5}] [expr {$y + 2.0}]
             continue
         }
         # one met4 stub from the top plate and one from the bottom-plate
@@ -1159,9 +920,9 @@ for {set j -4} {$j <= 4} {incr j} {
             # the slot counted from this unit's side of the channel
             set kk [expr {$s < 0 ? $k : $NSLOT - 1 - $k}]
             set send [expr {$UHH + $BUS0 + $kk*$BUSP + $BUSW}]
-            int1_rect metal4 [expr {$x + $sx1}] [expr {$y + $s*$from}] [expr {$x + $sx2}] [expr {$y + $s*$send}]
+            draw_irect metal4 [expr {$x + $sx1}] [expr {$y + $s*$from}] [expr {$x + $sx2}] [expr {$y + $s*$send}]
             lassign [track_y $c $k] b1 b2
-            int1_via via3 [expr {$x + ($sx1 + $sx2)/2.0}] [expr {($b1 + $b2)/2.0}] $VIA3W $VIA3W
+            draw_ivia via3 [expr {$x + ($sx1 + $sx2)/2.0}] [expr {($b1 + $b2)/2.0}] $VIA3W $VIA3W
             set key $c,$k
             if {![info exists trk_x1($key)] || $x + $sx1 < $trk_x1($key)} { set trk_x1($key) [expr {$x + $sx1}] }
         }
@@ -1172,12 +933,12 @@ for {set j -4} {$j <= 4} {incr j} {
 # rows -4, 0, 4; met4 up the outer columns across the row gaps
 foreach j {-4 0 4} {
     for {set i -2} {$i < 2} {incr i} {
-        int1_rect metal3 [expr {[ucx $i] + $UHW - 0.1}] [expr {[ucy $j] - 2.0}] \
+        draw_irect metal3 [expr {[ucx $i] + $UHW - 0.1}] [expr {[ucy $j] - 2.0}] \
             [expr {[ucx [expr {$i + 1}]] - $UHW + 0.1}] [expr {[ucy $j] + 2.0}]
     }
 }
 foreach i {-2 2} {
-    int1_rect metal4 [expr {[ucx $i] + $TSX1}] [expr {[ucy -4]}] [expr {[ucx $i] + $TSX2}] [expr {[ucy 4]}]
+    draw_irect metal4 [expr {[ucx $i] + $TSX1}] [expr {[ucy -4]}] [expr {[ucx $i] + $TSX2}] [expr {[ucy 4]}]
 }
 # met4 VSS shields in the column gaps: each unit's bottom-plate contact strip
 # (east edge) would otherwise face its east neighbour's top plate 1.9 um
@@ -1186,8 +947,8 @@ set CSX1 [expr {$UHW + 0.48}]
 set CSX2 [expr {$CSX1 + 0.3}]
 for {set i -2} {$i < 2} {incr i} {
     set x1 [expr {[ucx $i] + $CSX1}]; set x2 [expr {[ucx $i] + $CSX2}]
-    int1_rect metal4 $x1 [ucy -4] $x2 [ucy 4]
-    foreach j {-4 0 4} { int1_via via3 [expr {($x1 + $x2)/2.0}] [ucy $j] $VIA3W $VIA3W }
+    draw_irect metal4 $x1 [ucy -4] $x2 [ucy 4]
+    foreach j {-4 0 4} { draw_ivia via3 [expr {($x1 + $x2)/2.0}] [ucy $j] $VIA3W $VIA3W }
 }
 
 # tracks: met3 from west of their first stub to XDROP, met2 on to the net's
@@ -1208,20 +969,20 @@ foreach c {4 3 2 1 0 -1 -2 -3} {
         if {$net eq "VSS"} {
             set x1 [expr {[ucx -2] + $TSX1 - 0.3}]
             set x2 $xend
-            foreach i {-2 2} { int1_via via3 [expr {[ucx $i] + ($TSX1 + $TSX2)/2.0}] $ym $VIA3W $VIA3W }
+            foreach i {-2 2} { draw_ivia via3 [expr {[ucx $i] + ($TSX1 + $TSX2)/2.0}] $ym $VIA3W $VIA3W }
         } elseif {$net ne {}} {
             set x1 [expr {$trk_x1($c,$k) - 0.3}]
             set x2 [trunk_c $net]
-            int1_via via2 $x2 $ym 0.3 0.3
-            int1_via via3 $x2 $ym $VIA3W $VIA3W
-            int1_rect metal3 [expr {$x2 - 0.3}] [expr {$ym - 0.225}] [expr {$x2 + 0.3}] [expr {$ym + 0.225}]
+            draw_ivia via2 $x2 $ym 0.3 0.3
+            draw_ivia via3 $x2 $ym $VIA3W $VIA3W
+            draw_irect metal3 [expr {$x2 - 0.3}] [expr {$ym - 0.225}] [expr {$x2 + 0.3}] [expr {$ym + 0.225}]
             if {![info exists tr_top($net)] || $b2 > $tr_top($net)} { set tr_top($net) $b2 }
             if {![info exists tr_bot($net)] || $b1 < $tr_bot($net)} { set tr_bot($net) $b1 }
         }
         if {$net ne {}} {
-            int1_rect metal3 $x1 $b1 [expr {$XDROP + 0.2}] $b2
-            int1_via via2 $XDROP $ym 0.3 0.3
-            int1_rect metal2 [expr {$XDROP - 0.15}] $b1 [expr {$x2 + 0.15}] $b2
+            draw_irect metal3 $x1 $b1 [expr {$XDROP + 0.2}] $b2
+            draw_ivia via2 $XDROP $ym 0.3 0.3
+            draw_irect metal2 [expr {$XDROP - 0.15}] $b1 [expr {$x2 + 0.15}] $b2
         }
         incr k
     }
@@ -1267,12 +1028,12 @@ proc grow {arr key x} {
 }
 # column on met1 from y1 up to the rail RAIL (y pair), via1 on the rail
 proc col_up {x w y1 pair} {
-    int1_rect metal1 [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] [lindex $pair 1]
-    int1_via via1 $x [ymid $pair] 0.3 0.3
+    draw_irect metal1 [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] [lindex $pair 1]
+    draw_ivia via1 $x [ymid $pair] 0.3 0.3
 }
 proc col_down {x w y1 pair} {
-    int1_rect metal1 [expr {$x - $w/2.0}] [lindex $pair 0] [expr {$x + $w/2.0}] $y1
-    int1_via via1 $x [ymid $pair] 0.3 0.3
+    draw_irect metal1 [expr {$x - $w/2.0}] [lindex $pair 0] [expr {$x + $w/2.0}] $y1
+    draw_ivia via1 $x [ymid $pair] 0.3 0.3
 }
 
 foreach side {p n} {
@@ -1281,7 +1042,7 @@ foreach side {p n} {
         set xd [expr {$AXIS + $s * (4.0 + 5.0 * $slot)}]
         set w [dict get $par w]; set l [dict get $par l]; set nf [dict get $par nf]
         set name x${nm}_$side
-        lassign [int1_dev $name $gen [concat $par {topc 0 viagl 100 viagr 100}] $xd $YDEV] gx gy
+        lassign [draw_idev $name $gen [concat $par {topc 0 viagl 100 viagr 100}] $xd $YDEV] gx gy
         # signal nets of this side
         set a [lindex $nets 0]; set b [lindex $nets 1]
         if {$a in {top bot sum}} { set ka $a$side } else { set ka $a }
@@ -1295,8 +1056,8 @@ foreach side {p n} {
             foreach t {-1 1} {
                 set e1 [expr {$l/2.0 + 0.03}]
                 set sx1 [expr {$xd + $t*$e1}]; set sx2 [expr {$xd + $t*($e1 + 0.23)}]
-                int1_rect metal1 $sx1 [expr {$YDEV + $w/2.0 - 0.5}] $sx2 [expr {$yj + 0.4}]
-                int1_rect metal1 [expr {$xd + $t*1.3}] $yj $sx1 [expr {$yj + 0.4}]
+                draw_irect metal1 $sx1 [expr {$YDEV + $w/2.0 - 0.5}] $sx2 [expr {$yj + 0.4}]
+                draw_irect metal1 [expr {$xd + $t*1.3}] $yj $sx1 [expr {$yj + 0.4}]
                 set net [expr {$t == $s ? $kb : $ka}]
                 set rail [expr {$t == $s ? $b : $a}]
                 set cx [expr {$xd + $t*1.1}]
@@ -1318,7 +1079,7 @@ foreach side {p n} {
         # gate: strap the finger pads, one column down to the clock rail
         set gy1 [expr {$YDEV - $w/2.0 - 0.255}]
         set gy2 [expr {$YDEV - $w/2.0 - 0.005}]
-        int1_rect metal1 [expr {$xd - $gsx}] $gy1 [expr {$xd + $gsx}] $gy2
+        draw_irect metal1 [expr {$xd - $gsx}] $gy1 [expr {$xd + $gsx}] $gy2
         if {$gate eq "R1"} { set gnet [expr {$side eq "p" ? "RPB" : "RNB"}]
         } elseif {$gate eq "R2"} { set gnet [expr {$side eq "p" ? "RN" : "RP"}]
         } else { set gnet $gate }
@@ -1344,10 +1105,10 @@ foreach net {botp topp sump botn topn sumn} {
     lassign $int1_tx($net) xt xt2
     set xc [trunk_c $net]
     set yr [ymid $Y_SIG($r)]
-    int1_rect metal4 $xt [expr {$yr - 0.25}] $xt2 $tr_top($net)
-    int1_rect metal3 [expr {$xc - 0.3}] [expr {$yr - 0.25}] [expr {$xc + 0.3}] [expr {$yr + 0.25}]
-    int1_via via3 $xc $yr
-    int1_via via2 $xc $yr
+    draw_irect metal4 $xt [expr {$yr - 0.25}] $xt2 $tr_top($net)
+    draw_irect metal3 [expr {$xc - 0.3}] [expr {$yr - 0.25}] [expr {$xc + 0.3}] [expr {$yr + 0.25}]
+    draw_ivia via3 $xc $yr
+    draw_ivia via2 $xc $yr
     grow sig_x $net $xc
 }
 
@@ -1355,9 +1116,9 @@ foreach net {botp topp sump botn topn sumn} {
 # Each port leaves on met3 down to the south edge, pin at y 0..1.
 # drop NAME from rail PAIR at x: via2 on the rail, met3 to y = 0
 proc drop {name x pair {w 0.6}} {
-    int1_rect metal3 [expr {$x - $w/2.0}] 0 [expr {$x + $w/2.0}] [lindex $pair 1]
-    int1_via via2 $x [ymid $pair] 0.3 0.3
-    int1_pin $name metal3 [expr {$x - $w/2.0}] 0 [expr {$x + $w/2.0}] 1.0
+    draw_irect metal3 [expr {$x - $w/2.0}] 0 [expr {$x + $w/2.0}] [lindex $pair 1]
+    draw_ivia via2 $x [ymid $pair] 0.3 0.3
+    draw_iport $::int1_ports $name metal3 [expr {$x - $w/2.0}] 0 [expr {$x + $w/2.0}] 1.0
 }
 set XINP [expr {$AXIS - 33.12}]
 set XINN [expr {$AXIS + 33.12}]
@@ -1373,38 +1134,38 @@ foreach {name d rail} {RN -11.52 R2  RP 11.52 R2  RPB -26.52 R1  RNB 26.52 R1
     grow ctl_x $name $x
 }
 # ports that int1 passes on unused
-int1_pin P2D  metal3 [expr {$AXIS - 21.82}] 0 [expr {$AXIS - 21.22}] 1.0
-int1_pin P2DB metal3 [expr {$AXIS + 21.22}] 0 [expr {$AXIS + 21.82}] 1.0
+draw_iport $::int1_ports P2D  metal3 [expr {$AXIS - 21.82}] 0 [expr {$AXIS - 21.22}] 1.0
+draw_iport $::int1_ports P2DB metal3 [expr {$AXIS + 21.22}] 0 [expr {$AXIS + 21.82}] 1.0
 
 # ota1's south pins straight down; P1 P2 VDD VSS also onto their rails
 foreach n {VDD VSS VCM VBCM VBN VBP VCASN VCASP P1 P1B P2 P2B} {
     lassign $int1_op($n) x1 y1 x2 y2
     set x1 [expr {$OX + $x1}]; set x2 [expr {$OX + $x2}]
-    int1_rect metal3 $x1 0 $x2 [expr {$OY + $y2}]
-    int1_pin $n metal3 $x1 0 $x2 1.0
+    draw_irect metal3 $x1 0 $x2 [expr {$OY + $y2}]
+    draw_iport $::int1_ports $n metal3 $x1 0 $x2 1.0
     set xm [expr {($x1 + $x2)/2.0}]
     if {$n in {VDD VSS}} {
         set pair [expr {$n eq "VDD" ? $Y_VDD : $Y_VSS}]
         for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.9} {set x [expr {$x + 1.0}]} {
-            int1_via via2 $x [ymid $pair] 0.4 0.4
+            draw_ivia via2 $x [ymid $pair] 0.4 0.4
         }
         grow ctl_x $n $x2
     } elseif {$n in {P1 P2}} {
-        int1_via via2 $xm [ymid $Y_CTL($n)] 0.3 0.3
+        draw_ivia via2 $xm [ymid $Y_CTL($n)] 0.3 0.3
         grow ctl_x $n $xm
     }
 }
 
 # dummy ring to VSS: met3 from the south-west dummy down to the VSS rail
 set xd [ucx -2]
-int1_rect metal3 [expr {$xd - 1.0}] [lindex $Y_VSS 0] [expr {$xd + 1.0}] [expr {[ucy -4] - 6.0}]
-foreach dx {-0.5 0.5} { int1_via via2 [expr {$xd + $dx}] [ymid $Y_VSS] 0.4 0.4 }
+draw_irect metal3 [expr {$xd - 1.0}] [lindex $Y_VSS 0] [expr {$xd + 1.0}] [expr {[ucy -4] - 6.0}]
+foreach dx {-0.5 0.5} { draw_ivia via2 [expr {$xd + $dx}] [ymid $Y_VSS] 0.4 0.4 }
 grow ctl_x VSS [expr {$xd - 1.0}]
 
 # ---- rails ----------------------------------------------------------------------
 proc rail {pair xr} {
     lassign $xr x1 x2
-    int1_rect metal2 [expr {$x1 - 0.4}] [lindex $pair 0] [expr {$x2 + 0.4}] [lindex $pair 1]
+    draw_irect metal2 [expr {$x1 - 0.4}] [lindex $pair 0] [expr {$x2 + 0.4}] [lindex $pair 1]
 }
 foreach n {VSS VDD} { rail [set Y_$n] $ctl_x($n) }
 foreach n {P1 P2 P1D P1DB} { rail $Y_CTL($n) $ctl_x($n) }
@@ -1419,8 +1180,8 @@ foreach side {p n} {
 foreach net {OUTP OUTN} {
     lassign $int1_tx($net) xt xt2
     set ytop [expr {[ucy 4] + $UHH}]
-    int1_rect metal4 $xt $tr_bot($net) $xt2 $ytop
-    int1_pin $net metal4 $xt [expr {$ytop - 2.0}] $xt2 $ytop
+    draw_irect metal4 $xt $tr_bot($net) $xt2 $ytop
+    draw_iport $::int1_ports $net metal4 $xt [expr {$ytop - 2.0}] $xt2 $ytop
 }
 # array nets to ota1's west pins: met2 at the pin's height under the trunks
 # east of the net's own, met3 into the pin. In int1.spice ota1's INP is sumn
@@ -1430,14 +1191,14 @@ foreach {net pin} {sump INN sumn INP OUTP OUTP OUTN OUTN} {
     set y [expr {$OY + ($y1 + $y2)/2.0}]
     set xc [trunk_c $net]
     set hw [expr {[trunk_w $net]/2.0}]
-    int1_via via3 $xc $y $VIA3W $VIA3W
-    int1_via via2 $xc $y 0.3 0.3
-    int1_rect metal3 [expr {$xc - 0.3}] [expr {$y - 0.225}] [expr {$xc + 0.3}] [expr {$y + 0.225}]
-    int1_rect metal2 [expr {$xc - 0.15}] [expr {$y - 0.2}] [expr {$OX - 0.35}] [expr {$y + 0.2}]
-    int1_via via2 [expr {$OX - 0.5}] $y 0.3 0.3
-    int1_rect metal3 [expr {$OX - 0.7}] [expr {$y - 0.5}] [expr {$OX + $x2}] [expr {$y + 0.5}]
-    if {$y > $tr_top($net)} { int1_rect metal4 [expr {$xc - $hw}] $tr_top($net) [expr {$xc + $hw}] [expr {$y + 0.3}] }
-    if {$y < $tr_bot($net)} { int1_rect metal4 [expr {$xc - $hw}] [expr {$y - 0.3}] [expr {$xc + $hw}] $tr_bot($net) }
+    draw_ivia via3 $xc $y $VIA3W $VIA3W
+    draw_ivia via2 $xc $y 0.3 0.3
+    draw_irect metal3 [expr {$xc - 0.3}] [expr {$y - 0.225}] [expr {$xc + 0.3}] [expr {$y + 0.225}]
+    draw_irect metal2 [expr {$xc - 0.15}] [expr {$y - 0.2}] [expr {$OX - 0.35}] [expr {$y + 0.2}]
+    draw_ivia via2 [expr {$OX - 0.5}] $y 0.3 0.3
+    draw_irect metal3 [expr {$OX - 0.7}] [expr {$y - 0.5}] [expr {$OX + $x2}] [expr {$y + 0.5}]
+    if {$y > $tr_top($net)} { draw_irect metal4 [expr {$xc - $hw}] $tr_top($net) [expr {$xc + $hw}] [expr {$y + 0.3}] }
+    if {$y < $tr_bot($net)} { draw_irect metal4 [expr {$xc - $hw}] [expr {$y - 0.3}] [expr {$xc + $hw}] $tr_bot($net) }
 }
 # VSS shield trunks, over the length of the quiet trunks beside them, tied by
 # a met3 strap at the centre row to its east dummy
@@ -1446,22 +1207,22 @@ set ysh1 34.0
 set xs2 0
 foreach sh $int1_shields {
     lassign $sh x1 x2
-    int1_rect metal4 $x1 $ysh1 $x2 $ysh2
-    int1_via via3 [expr {($x1 + $x2)/2.0}] $AY $VIA3W $VIA3W
+    draw_irect metal4 $x1 $ysh1 $x2 $ysh2
+    draw_ivia via3 [expr {($x1 + $x2)/2.0}] $AY $VIA3W $VIA3W
     set xs2 [expr {max($xs2, $x2)}]
 }
-int1_rect metal3 [expr {[ucx 2] + $UHW - 0.1}] [expr {$AY - 0.5}] [expr {$xs2 + 0.2}] [expr {$AY + 0.5}]
+draw_irect metal3 [expr {[ucx 2] + $UHW - 0.1}] [expr {$AY - 0.5}] [expr {$xs2 + 0.2}] [expr {$AY + 0.5}]
 
 # ---- ota1 ---------------------------------------------------------------------
 select clear
-int1_box $OX $OY $OX $OY
+draw_ibox $OX $OY $OX $OY
 getcell ota1
 identify xota
 select clear
 
 # ---- write ------------------------------------------------------------------------
 # abutment box (prBoundary): lower-left 0,0, to ota1's upper-right corner
-property FIXED_BBOX [list 0 0 [int1_i [expr {$OX + $int1_ota_W}]] [int1_i [expr {$OY + $int1_ota_H}]]]
+property FIXED_BBOX [list 0 0 [draw_i [expr {$OX + $int1_ota_W}]] [draw_i [expr {$OY + $int1_ota_H}]]]
 file mkdir [file dirname $int1_out]
 gds write $int1_out
 puts "int1: wrote $int1_out"
