@@ -17,7 +17,7 @@ SNDRDIR := build/sndr/$(CORNER)_$(VDD)_$(TEMP)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-GDS     := build/layout/int1.gds
+DRAWN   := int1
 
 .PHONY: size sim sndr gds layout extract plots test pytest signoff clean
 
@@ -25,14 +25,14 @@ GDS     := build/layout/int1.gds
 size:
 	$(PYTHON) -m sizing --fs $(FS) --osr $(OSR) --sqndr $(SQNDR) --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
 
-# ---- whole modulator on transistors, int1 extracted --------------------------
+# ---- whole modulator on transistors, drawn blocks extracted -------------------
 sim: extract
 	@mkdir -p $(SIMDIR)
 	@{ echo "* mod_sim at $(CORNER), $(VDD) V, $(TEMP) C"; \
 	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(CORNER)"; \
 	  echo ".temp $(TEMP)"; \
-	  for cell in $(filter-out int1,$(CELLS)); do echo ".include $(CURDIR)/ip/$$cell.spice"; done; \
-	  echo ".include $(CURDIR)/build/extracted/int1.spice"; \
+	  for cell in $(filter-out $(DRAWN),$(CELLS)); do echo ".include $(CURDIR)/ip/$$cell.spice"; done; \
+	  for cell in $(DRAWN); do echo ".include $(CURDIR)/build/extracted/$$cell.spice"; done; \
 	  echo ".include $(CURDIR)/benches/mod_sim.sp"; \
 	  echo ".param vdd=$(VDD) vref=0.8 vin=$(VIN) amp=$(AMP) fin=$(FIN)"; \
 	  echo ".end"; } > $(SIMDIR)/run.sp
@@ -41,20 +41,22 @@ sim: extract
 	@grep -E '^(power_mw|x1_peak_v) *=' $(SIMDIR)/run.log
 	@$(PYTHON) -m measure.bits $(SIMDIR)/mod_sim.txt:bit_mean
 
-# ---- int1 drawn from the kit's generators, then DRC, LVS and extraction ----
-# The GDS is removed first, so a script that stops part-way leaves none.
+# ---- drawn blocks from the kit's generators, then DRC, LVS and extraction ----
+# Each GDS is removed first, so a script that stops part-way leaves none.
 gds:
 	@mkdir -p build/layout
-	@rm -f $(GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null > build/layout/int1.log 2>&1 \
-	  || { tail -20 build/layout/int1.log; exit 1; }
-	@test -s $(GDS) || { tail -20 build/layout/int1.log; echo "make gds: no $(GDS)"; exit 1; }
+	@for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 \
+	    || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; echo "make gds: no build/layout/$$cell.gds"; exit 1; }; \
+	done
 
 layout: gds
-	signoff run signoff/int1.toml
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 extract: gds
-	signoff extract signoff/int1.toml int1
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 # ---- the datasheet's plots from the last runs ------------------------------
 # The curves come from a finished make sndr run and a finished signoff run.
@@ -62,12 +64,12 @@ SPEC    ?= build/signoff/sdm/spec
 STEPRUN ?= $(SPEC)/int1_step/ss_hot
 LOOPRUN ?= $(SPEC)/ota1_loop/ff_cold
 plots: gds
-	klayout -zz -r doc/plots/layout.py -rd gds=$(GDS) -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/int1_layout.png
+	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/int1.gds -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/int1_layout.png
 	$(PYTHON) doc/plots/curves.py --sndr $(SNDRDIR) --source "make sndr CORNER=$(CORNER) VDD=$(VDD) TEMP=$(TEMP)"
 	$(PYTHON) doc/plots/curves.py --step $(STEPRUN) --loop $(LOOPRUN) --source "signoff run signoff/sdm.toml"
 
 # ---- the behavioural model with this corner's block figures ----------------
-# The blocks are characterised at CORNER, VDD and TEMP (int1 extracted), then
+# The blocks are characterised at CORNER, VDD and TEMP (drawn ones extracted), then
 # the model runs in Verilator; the spectrum and the level sweep are its own.
 sndr: extract
 	@mkdir -p $(SNDRDIR)
@@ -75,7 +77,7 @@ sndr: extract
 	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(CORNER)"; \
 	  echo ".temp $(TEMP)"; \
 	  echo ".param vdd=$(VDD) vref=0.8"; } > $(SNDRDIR)/header.spice
-	@cat $(foreach cell,$(filter-out int1,$(CELLS)),ip/$(cell).spice) build/extracted/int1.spice > $(SNDRDIR)/cells.spice
+	@cat $(foreach cell,$(filter-out $(DRAWN),$(CELLS)),ip/$(cell).spice) $(foreach cell,$(DRAWN),build/extracted/$(cell).spice) > $(SNDRDIR)/cells.spice
 	$(PYTHON) -m model.bench --header $(SNDRDIR)/header.spice --netlist $(SNDRDIR)/cells.spice \
 	  --folder $(SNDRDIR) --vdd $(VDD) --temp $(TEMP) \
 	  --spectrum $(SNDRDIR)/spectrum.csv --sweep $(SNDRDIR)/sweep.csv > $(SNDRDIR)/model.log \
