@@ -6,8 +6,11 @@ import sys
 
 import numpy as np
 
+# A coherent tone under the periodic Hann window fills its own bin and one on
+# each side; two are taken. DC fills bins 0 and 1, so the noise is counted
+# from bin 2 (117 Hz at 2^16 bits and 5.12 MHz) to the band's edge.
 SIGNAL_SIDE_BINS = 2
-DC_BINS = 3
+DC_BINS = 2
 
 
 class BitstreamError(ValueError):
@@ -30,7 +33,8 @@ def read_bits(path, length):
 
 
 def spectrum(samples):
-    window = np.hanning(len(samples))
+    # periodic Hann: the symmetric one leaks a coherent tone at -111.5 dBc
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(samples)) / len(samples))
     return np.abs(np.fft.rfft(samples * window)) ** 2
 
 

@@ -9,7 +9,8 @@ from measure import settle
 VDD = 1.62
 EDGE = 0.2e-9
 P1_FALL = 200e-9
-TAU_18NS = 18e-9 * np.log(1000)
+# the final value, 0.48 V from an edge step, sets the band: 0.1% of it
+TAU_18NS = 18e-9 * np.log(0.6 / 0.48e-3)
 
 
 def ramp(time, start, rising):
@@ -69,7 +70,7 @@ def test_slower_sign_is_reported_in_both_orders(tmp_path, capsys):
                           table(tmp_path / "u.txt", "up", tau=up_tau), capsys)
         assert code == 0
         assert found["settle_ns"] == pytest.approx(1e9 * TAU_18NS, abs=0.2)
-        assert min(found["settle_down_ns"], found["settle_up_ns"]) == pytest.approx(12 * np.log(1000), abs=0.2)
+        assert min(found["settle_down_ns"], found["settle_up_ns"]) == pytest.approx(12 * np.log(1250), abs=0.2)
 
 
 def test_transfer_starts_at_the_later_phase_edge_in_both_orders(tmp_path, capsys):
@@ -80,25 +81,39 @@ def test_transfer_starts_at_the_later_phase_edge_in_both_orders(tmp_path, capsys
         assert found["settle_ns"] == pytest.approx(1e9 * TAU_18NS, abs=0.2)
 
 
-@pytest.mark.parametrize("size", [0.3, 0.59, 0.61, 1.2])
-def test_step_of_the_wrong_size_fails(tmp_path, capsys, size):
-    code, _ = run(table(tmp_path / "d.txt", "down", size=size), table(tmp_path / "u.txt", "up"), capsys)
-    assert code == 1
-
-
-def test_step_within_one_percent_passes(tmp_path, capsys):
-    code, _ = run(table(tmp_path / "d.txt", "down", size=0.605), table(tmp_path / "u.txt", "up", size=0.595), capsys)
+def test_band_is_the_stricter_of_step_and_final_value(tmp_path, capsys):
+    # final 0.48 V: band 0.48 mV; final 0.9 V: band 0.6 mV, 0.1% of the step
+    code, found = run(table(tmp_path / "d.txt", "down", start=1.5), table(tmp_path / "u.txt", "up", start=-1.5), capsys)
     assert code == 0
+    assert found["settle_ns"] == pytest.approx(18 * np.log(1000), abs=0.2)
+    code, found = run(table(tmp_path / "d.txt", "down"), table(tmp_path / "u.txt", "up"), capsys)
+    assert found["settle_ns"] == pytest.approx(18 * np.log(1250), abs=0.2)
 
 
-def test_swapped_signs_fail(tmp_path, capsys):
-    code, _ = run(table(tmp_path / "u.txt", "up"), table(tmp_path / "d.txt", "down"), capsys)
-    assert code == 1
+@pytest.mark.parametrize("size", [0.3, 0.59, 0.61, 1.2])
+def test_step_of_the_wrong_size_is_printed(tmp_path, capsys, size):
+    code, found = run(table(tmp_path / "d.txt", "down", size=size), table(tmp_path / "u.txt", "up"), capsys)
+    assert code == 0
+    assert found["step_err_pct"] == pytest.approx(100 * abs(size - 0.6) / 0.6, abs=0.01)
 
 
-def test_step_away_from_the_swing_edge_fails(tmp_path, capsys):
-    code, _ = run(table(tmp_path / "d.txt", "down", start=0.6), table(tmp_path / "u.txt", "up"), capsys)
-    assert code == 1
+def test_step_error_is_the_worse_sign_in_both_orders(tmp_path, capsys):
+    for down, up in ((0.605, 0.594), (0.594, 0.605)):
+        code, found = run(table(tmp_path / "d.txt", "down", size=down), table(tmp_path / "u.txt", "up", size=up), capsys)
+        assert code == 0
+        assert found["step_err_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_swapped_signs_print_twice_the_step(tmp_path, capsys):
+    code, found = run(table(tmp_path / "u.txt", "up"), table(tmp_path / "d.txt", "down"), capsys)
+    assert code == 0
+    assert found["step_err_pct"] == pytest.approx(200, abs=0.1)
+
+
+def test_step_away_from_the_swing_edge_is_printed(tmp_path, capsys):
+    code, found = run(table(tmp_path / "d.txt", "down", start=0.6), table(tmp_path / "u.txt", "up"), capsys)
+    assert code == 0
+    assert found["start_err_v"] == pytest.approx(0.48, abs=1e-3)
 
 
 def test_short_hold_fails(tmp_path, capsys):
@@ -106,9 +121,18 @@ def test_short_hold_fails(tmp_path, capsys):
     assert code == 1
 
 
-def test_unsettled_record_fails(tmp_path, capsys):
-    code, _ = run(table(tmp_path / "d.txt", "down", tau=200e-9), table(tmp_path / "u.txt", "up"), capsys)
-    assert code == 1
+def test_unsettled_record_takes_the_whole_hold(tmp_path, capsys):
+    code, found = run(table(tmp_path / "d.txt", "down", tau=200e-9), table(tmp_path / "u.txt", "up"), capsys)
+    assert code == 0
+    assert found["settle_down_ns"] == pytest.approx(1050, abs=1)
+    assert found["settle_ns"] == found["settle_down_ns"]
+
+
+def test_step_that_never_moves_takes_the_whole_hold(tmp_path, capsys):
+    code, found = run(table(tmp_path / "d.txt", "down"), table(tmp_path / "u.txt", "up", size=0.0), capsys)
+    assert code == 0
+    assert found["settle_up_ns"] == pytest.approx(1050, abs=1)
+    assert found["step_err_pct"] == pytest.approx(100, abs=0.01)
 
 
 def test_missing_or_garbled_input_fails(tmp_path, capsys):

@@ -25,6 +25,17 @@ def expected_sndr(amplitude, sigma):
     return 10 * np.log10((amplitude**2 / 2) / (sigma**2 * counted / (LENGTH / 2)))
 
 
+def test_coherent_tone_stays_in_its_bins():
+    power = sndr.spectrum(np.sin(2 * np.pi * BIN * np.arange(LENGTH) / LENGTH))
+    outside = np.delete(power, range(BIN - 1, BIN + 2))
+    assert 10 * np.log10(outside.max() / power[BIN]) < -200
+
+
+def test_dc_stays_in_the_excluded_bins():
+    power = sndr.spectrum(np.full(LENGTH, 0.3))
+    assert 10 * np.log10(power[sndr.DC_BINS:].max() / power[0]) < -200
+
+
 @pytest.mark.parametrize("sigma", [1e-3, 2e-3, 1e-2])
 def test_sine_with_known_noise(sigma):
     measured = sndr.measure(noisy_sine(0.5, sigma), BIN, OSR)["sndr_db"]
