@@ -2,7 +2,9 @@
 .param vin=0
 .include modulator.inc
 
-* 256 clock cycles from 2 us; every capacitor starts empty
+* The clock starts as the ramp ends, so the bias's own settling is counted in
+* the cycles. 261 cycles from 1 us; every capacitor starts empty.
+.param tclock={tramp}
 .control
 save v(clk) v(d) v(vdd) v(vcm) v(xsdm.vtp) v(xsdm.x1p) v(xsdm.x1n) v(xsdm.x2p) v(xsdm.x2n)
 + v(xsdm.xint1.sump) v(xsdm.xint1.sumn) v(xsdm.xint2.sump) v(xsdm.xint2.sumn)
