@@ -18,6 +18,24 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := int1
+KIT     := $(PDK_ROOT)/sky130A/libs.tech/combined
+
+# ---- corner models, as signoff's corners take them ---------------------------
+# The kit's .lib sections leave resistors and capacitors nominal; the slow
+# corners take them high and the fast one low, as the locked corners do.
+RC_ss   := high
+RC_ff   := low
+RC      ?= $(or $(RC_$(CORNER)),nom)
+RESCAP  := $(if $(filter nom,$(RC)),typical,$(RC))
+define corner_models
+echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
+	for file in continuous/parameters_fet_$(CORNER) continuous/parameters_res_$(RC) continuous/parameters_cap_$(RC) \
+	  continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+	  continuous/models_resistors continuous/models_capacitors corners/$(CORNER) corners/$(CORNER)/specialized_cells \
+	  rescap/res_$(RESCAP)__cap_$(RESCAP) rescap/res_$(RESCAP)__cap_$(RESCAP)__lin; do \
+	  test -f $(KIT)/$$file.spice || { echo "no $(KIT)/$$file.spice" >&2; exit 1; }; \
+	  echo ".include $(KIT)/$$file.spice"; done
+endef
 
 .PHONY: size sim sndr gds layout extract plots test pytest signoff clean
 
@@ -28,8 +46,8 @@ size:
 # ---- whole modulator on transistors, drawn blocks extracted -------------------
 sim: extract
 	@mkdir -p $(SIMDIR)
-	@{ echo "* mod_sim at $(CORNER), $(VDD) V, $(TEMP) C"; \
-	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(CORNER)"; \
+	@{ echo "* mod_sim at $(CORNER), $(VDD) V, $(TEMP) C, res and cap $(RC)"; \
+	  $(corner_models); \
 	  echo ".temp $(TEMP)"; \
 	  for cell in $(filter-out $(DRAWN),$(CELLS)); do echo ".include $(CURDIR)/ip/$$cell.spice"; done; \
 	  for cell in $(DRAWN); do echo ".include $(CURDIR)/build/extracted/$$cell.spice"; done; \
@@ -73,8 +91,8 @@ plots: gds
 # the model runs in Verilator; the spectrum and the level sweep are its own.
 sndr: extract
 	@mkdir -p $(SNDRDIR)
-	@{ echo "* sndr at $(CORNER), $(VDD) V, $(TEMP) C"; \
-	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(CORNER)"; \
+	@{ echo "* sndr at $(CORNER), $(VDD) V, $(TEMP) C, res and cap $(RC)"; \
+	  $(corner_models); \
 	  echo ".temp $(TEMP)"; \
 	  echo ".param vdd=$(VDD) vref=0.8"; } > $(SNDRDIR)/header.spice
 	@cat $(foreach cell,$(filter-out $(DRAWN),$(CELLS)),ip/$(cell).spice) $(foreach cell,$(DRAWN),build/extracted/$(cell).spice) > $(SNDRDIR)/cells.spice
