@@ -246,3 +246,40 @@ tt and from 6.09 to 5.39 ns at ss_hot, x1 left the warm-up about 0.9 mV nearer z
 -6.2 mV at tt), and the SNDR moved by 0.6 and 1.3 dB. The fit on the centre steps is that sensitive
 to what is still settling, so the warm-up stays at 24 cycles; the bench instead runs its short decks
 beside model_steps, two ngspice runs at a time.
+
+## 28. int1_step refused the steps it was meant to judge
+
+Under the planted wide-reference fault, int1_step stopped at ss_hot on its own check of the step's
+size (-0.6108 V against 0.6 V +/- 1%), so the fault printed no int1_settle there and counted as not
+caught. Under the drawn int1 with swapped inputs it would have stopped at every corner. The
+measurement now prints the step's size and start as figures, held by the rows int1_step_size and
+int1_step_start, and a transfer that has not settled for good 20 ns before the record ends takes the
+whole held phase as its settling time. On patched copies, `signoff sim int1_step` then printed
+189.6 ns at ss_hot under the wide reference (step error 1.79%) and 649 ns at tt with the drawn
+inputs swapped (step error 101%).
+
+## 29. int1_settle's band taken from the step alone
+
+The band was 0.6 mV, 0.1% of the 0.6 V step, where the row asks for 0.1% of the integrator's own
+final value, about 0.48 V after a step from the swing's edge (0.48 mV). The band is now the
+stricter of the two, which adds about tau ln(1.25), 1 to 2 ns, to every settling time.
+
+## 30. Start-up counted from the clock, not the ramp
+
+The start-up bench started the clock 1 us after the supply and bias ramp ended, so the bias block's
+own settling went uncounted. The clock now starts as the ramp ends. `signoff sim startup --corner
+ss_cold` gives 20 cycles on the extracted int1 (19 from the later clock before).
+
+## 31. Leakage of the symmetric Hann window
+
+np.hanning is the symmetric window, under which a coherent tone leaks at -111.5 dBc into every bin,
+and three DC bins were dropped where two hold all of DC under the periodic window. The SNDR
+measurement now takes the periodic Hann window and counts noise from bin 2 (117 Hz at 2^16 bits);
+tests/test_sndr.py holds both.
+
+## 32. make sim and make sndr at nominal passives
+
+The kit's `.lib ss` and `.lib ff` sections leave resistors and MIM capacitors nominal, where the
+locked slow corners take them high and the fast one low, so `make sim CORNER=ss` was not the run
+that signoff calls ss_cold. Both targets now include the same model files as signoff's corners
+(`RC` overrides: high, low or nom).
