@@ -14,6 +14,8 @@ FIN     ?= 1k
 CELLS   := $(shell $(PYTHON) -c "import tomllib; print(*tomllib.load(open('signoff/sdm.toml', 'rb'))['library']['cells'])")
 SIMDIR  := build/sim/$(CORNER)_$(VDD)_$(TEMP)
 SNDRDIR := build/sndr/$(CORNER)_$(VDD)_$(TEMP)
+TONEDIR := build/tone/$(CORNER)_$(VDD)_$(TEMP)
+TONEBIN ?= 5
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -37,7 +39,7 @@ echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 m
 	  echo ".include $(KIT)/$$file.spice"; done
 endef
 
-.PHONY: size sim sndr gds layout extract plots test pytest signoff clean
+.PHONY: size sim tone sndr gds layout extract plots test pytest signoff clean
 
 # ---- gm/Id partial-slewing sizing ------------------------------------------
 size:
@@ -58,6 +60,22 @@ sim: extract
 	cd $(SIMDIR) && SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '^(power_mw|x1_peak_v) *=' $(SIMDIR)/run.log
 	@$(PYTHON) -m measure.bits $(SIMDIR)/mod_sim.txt:bit_mean
+
+# ---- a -6 dBFS tone on transistors, 8192 bits --------------------------------
+# Bin TONEBIN of 8192 (5: 3125 Hz); about two hours on one core, outside CI.
+tone: extract
+	@mkdir -p $(TONEDIR)
+	@{ echo "* mod_tone at $(CORNER), $(VDD) V, $(TEMP) C, res and cap $(RC)"; \
+	  $(corner_models); \
+	  echo ".temp $(TEMP)"; \
+	  for cell in $(filter-out $(DRAWN),$(CELLS)); do echo ".include $(CURDIR)/ip/$$cell.spice"; done; \
+	  for cell in $(DRAWN); do echo ".include $(CURDIR)/build/extracted/$$cell.spice"; done; \
+	  echo ".include $(CURDIR)/benches/mod_tone.sp"; \
+	  echo ".param vdd=$(VDD) vref=0.8 vin=0 amp=0.4 fin={$(TONEBIN)*5.12meg/8192}"; \
+	  echo ".end"; } > $(TONEDIR)/run.sp
+	@printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(TONEDIR)/.spiceinit
+	cd $(TONEDIR) && SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@$(PYTHON) -m measure.tone $(TONEDIR)/mod_tone.txt --bin $(TONEBIN)
 
 # ---- drawn blocks from the kit's generators, then DRC, LVS and extraction ----
 # Each GDS is removed first, so a script that stops part-way leaves none.
