@@ -46,9 +46,4 @@ xb2b VDD VSS o2b  s2   inv wn=0.84 wp=2
 xsr1 VDD VSS DB   s1   D  nand2 wn=1 wp=2             $ drives dacdrv and the output buffer
 xsr2 VDD VSS D    s2   DB nand2 wn=1 wp=2
 
-* wire estimates
-cw1  o1   VSS 3f
-cw2  o2   VSS 3f
-cw3  D    VSS 5f
-cw4  DB   VSS 5f
 .ends comp
