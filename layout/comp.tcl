@@ -9,11 +9,12 @@
 #
 # The block is mirror-symmetric about the vertical axis x = XC: side 1
 # (INP, n1, o1, s1, D) west, side 2 east. Floorplan, south to north:
-#   y  0..14.3  core NMOS in a substrate ring: the tail xm0 on the axis,
-#               the STROBE/INP/INN lines, the input pair, the latch pair
-#   y 15..21.2  core PMOS in an n-well ring: xm5/xm6, xm7..xm10
-#   y 20.6..25  buffer and SR-latch PMOS in an n-well ring
-#   y 26.2..31  buffer and SR-latch NMOS in a substrate ring
+#   y  0..16.2  core NMOS in a substrate ring: the tail xm0 on the axis,
+#               the VSS/INP/STROBE/INN/VSS lines, the input pair, a VSS
+#               line, the latch pair
+#   y 16.9..23  core PMOS in an n-well ring: xm5/xm6, xm7..xm10
+#   y 22.5..27  buffer and SR-latch PMOS in an n-well ring
+#   y 28.1..33  buffer and SR-latch NMOS in a substrate ring
 # The ring sides that face the other device type carry li only, so the gate
 # lines cross them in metal1.
 #
@@ -30,7 +31,7 @@ source [file join [file dirname [info script]] draw.tcl]
 set comp_out build/layout/comp.gds
 set XC 9.5
 set comp_W 19.0
-set comp_H 31.2
+set comp_H 33.1
 
 drc off
 load comp
@@ -88,7 +89,7 @@ proc comp_ring {kind x1 y1 x2 y2 wd bare} {
 # core NMOS: tail, input pair, latch pair (substrate ring y 0..14.3)
 # ============================================================================
 set NR_U 8.3                  ;# ring's outer half width
-comp_ring p [xw $NR_U] 0.0 [xe $NR_U] 14.3 0.6 {n}
+comp_ring p [xw $NR_U] 0.0 [xe $NR_U] 16.2 0.6 {n}
 
 # ---- tail xm0: two single fingers of 2 um either side of the axis ------------
 # (the kit staggers the gate contacts of several 0.15 um fingers), outer
@@ -103,21 +104,30 @@ draw_rect metal2 [xw 0.475] [expr {$Y0+0.81}] [xe 0.475] [expr {$Y0+1.19}]
 v2at $XC [expr {$Y0 + 1.0}]
 # gate pads strapped, one riser to the STROBE line
 draw_rect metal1 [xw 0.71] [expr {$Y0+2.16}] [xe 0.71] [expr {$Y0+2.39}]
-draw_rect metal1 [xw 0.16] [expr {$Y0+2.16}] [xe 0.16] 4.29
-v1at $XC 4.1
+draw_rect metal1 [xw 0.16] [expr {$Y0+2.16}] [xe 0.16] 5.69
+v1at $XC 5.5
 
-# ---- lines under the pair: STROBE, INP, INN (metal2) -------------------------
+# ---- lines under the pair (metal2): VSS INP STROBE INN VSS -------------------
+# INP and INN each between STROBE and a VSS line, so both inputs see the same
+set YINP 4.8
+set YINN 6.2
 set SX 8.8                    ;# STROBE risers (metal3), both sides
-draw_rect metal2 [xw [expr {$SX+0.2}]] 3.9 [xe [expr {$SX+0.2}]] 4.3
-mv2 $SX 4.1
-mrect metal3 [expr {$SX-0.2}] 0.0 [expr {$SX+0.2}] 16.28
+draw_rect metal2 [xw [expr {$SX+0.2}]] 5.3 [xe [expr {$SX+0.2}]] 5.7
+mv2 $SX 5.5
+mrect metal3 [expr {$SX-0.2}] 0.0 [expr {$SX+0.2}] 18.18
+# VSS lines, also one above the pair at the same distance from the n1 band
+# as the lower one from the n2 band; each onto the ring's sides
+foreach y {4.1 6.9 12.0} {
+    draw_rect metal2 [xw 8.13] [expr {$y-0.2}] [xe 8.13] [expr {$y+0.2}]
+    mv1 8.0 $y
+}
 
 # ---- input pair: groups A B B A, fingers 3.5 x 1 -----------------------------
-set YP 6.5
+set YP 7.7
 set PW 3.5
 set PX0 [xw 5.305]
 foreach g {0 1 2 3} name {xm1_0 xm2_0 xm2_1 xm1_1} {
-    draw_mos $name sky130_fd_pr__nfet_01v8_lvt $PW 1 2 [expr {$PX0 + 2.58*$g}] $YP {topc 0}
+    draw_mos $name sky130_fd_pr__nfet_01v8_lvt $PW 1 2 [expr {$PX0 + 2.58*$g}] $YP
 }
 # dummies on their own diffusion, every terminal on the ring (VSS)
 draw_mos xdp_w sky130_fd_pr__nfet_01v8_lvt $PW 1 1 [xw 7.285] $YP
@@ -132,18 +142,20 @@ foreach j {0 1 2 3 4 5 6 7 8} n {tail n1 tail n2 tail n2 tail n1 tail} {
 draw_track $pstrips n2   [expr {$YP+0.15}] [expr {$YP+0.95}] [xw 5.4] [xe 5.4]
 draw_track $pstrips tail [expr {$YP+1.35}] [expr {$YP+2.15}] [xw 5.4] [xe 5.4]
 draw_track $pstrips n1   [expr {$YP+2.55}] [expr {$YP+3.35}] [xw 5.4] [xe 5.4]
-# tail: metal3 on the axis from xm0 to the tail band
-draw_rect metal3 [expr {$XC-0.2}] [expr {$Y0+0.8}] [expr {$XC+0.2}] [expr {$YP+1.95}]
+# tail: metal3 on the axis from xm0 to the tail band, on over the n1 band as
+# it passes over the n2 band
+draw_rect metal3 [expr {$XC-0.2}] [expr {$Y0+0.8}] [expr {$XC+0.2}] [expr {$YP+3.35}]
 v2at $XC [expr {$YP+1.75}]
-# gates: pads of each group strapped; a riser from the group's middle to
-# INP (groups 0, 3) or INN (groups 1, 2)
-set YINP 4.8
-set YINN 5.5
+# gates: pads at both ends of each group strapped, so the n1 band (north)
+# sees the gate straps as the n2 band (south) does; a riser from the group's
+# middle to INP (groups 0, 3) or INN (groups 1, 2), every riser down to the
+# INP line so that each input crosses the other's line alike
 foreach g {0 1 2 3} line [list $YINP $YINN $YINN $YINP] {
     set xg [expr {$PX0 + 2.58*$g}]
     draw_rect metal1 [expr {$xg+0.31}] [expr {$YP-0.39}] [expr {$xg+2.56}] [expr {$YP-0.16}]
+    draw_rect metal1 [expr {$xg+0.31}] [expr {$YP+$PW+0.16}] [expr {$xg+2.56}] [expr {$YP+$PW+0.39}]
     set xr [expr {$xg + 1.435}]
-    draw_rect metal1 [expr {$xr-0.16}] [expr {$line-0.19}] [expr {$xr+0.16}] [expr {$YP-0.16}]
+    draw_rect metal1 [expr {$xr-0.16}] [expr {$YINP-0.19}] [expr {$xr+0.16}] [expr {$YP-0.16}]
     v1at $xr $line
 }
 # INP from the west edge to group 3, INN from group 0 to the east edge
@@ -153,16 +165,16 @@ draw_rect metal2 [xw 4.07] [expr {$YINN-0.2}] $comp_W [expr {$YINN+0.2}]
 # ---- latch NMOS xm3 (west) / xm4 (east): one finger, 2 x 0.3 ------------------
 # inner strip drain (o1 / o2) at u 0.6, outer strip source (n1 / n2) at 1.19,
 # gate pad north at u 0.75..1.04
-set YL 10.8
+set YL 12.7
 mmos {xm3 xm4} sky130_fd_pr__nfet_01v8 2 0.3 1 1.335 $YL {botc 0}
 mmos {xdl_w xdl_e} sky130_fd_pr__nfet_01v8 2 0.3 1 2.615 $YL {botc 0}
 # dummies tied through their north pads to the ring's sides
 mrect metal1 1.765 [expr {$YL+1.8}] 2.585 [expr {$YL+2.39}]
 mrect metal1 [expr {$NR_U-0.55}] [expr {$YL+2.16}] 1.765 [expr {$YL+2.39}]
-# n1 / n2: metal3 from the pair's bands up to the outer strips
+# n1 / n2: metal3 from the pair's bands up to the outer strips; both span
+# from the n2 band up, so each crosses the other's band alike
 set YLM [expr {$YL + 1.0}]
-draw_rect metal3 [xw 1.39] [expr {$YP+2.75}] [xw 0.99] [expr {$YLM+0.2}]
-draw_rect metal3 [xe 0.99] [expr {$YP+0.35}] [xe 1.39] [expr {$YLM+0.2}]
+mrect metal3 0.99 [expr {$YP+0.35}] 1.39 [expr {$YLM+0.2}]
 v2at [xw 1.19] [expr {$YP+2.95}]
 v2at [xe 1.19] [expr {$YP+0.55}]
 mv12 1.19 $YLM
@@ -170,71 +182,71 @@ mv12 1.19 $YLM
 mv1 0.6 $YLM
 
 # ============================================================================
-# crossing between the core NMOS and PMOS rows (y 13.2..16.2)
+# crossing between the core NMOS and PMOS rows (y 15.1..18.1)
 # ============================================================================
 # metal2 verticals: o1/o2 (u 0.6) to xm5/xm6's drains; n1/n2 (u 1.19) to
-# y 15.8, then out to xm9/xm10's drains (u 4.73)
-set YPP 16.4                  ;# core PMOS diffusions
+# y 17.7, then out to xm9/xm10's drains (u 4.73)
+set YPP 18.3                  ;# core PMOS diffusions
 mrect metal2 0.47 $YLM 0.73 [expr {$YPP+0.9}]
 mv1 0.6 [expr {$YPP+0.7}]
-mrect metal2 1.06 $YLM 1.32 16.0
-mrect metal2 1.06 15.6 4.86 16.0
-mrect metal2 4.6 15.6 4.86 [expr {$YPP+0.9}]
+mrect metal2 1.06 $YLM 1.32 17.9
+mrect metal2 1.06 17.5 4.86 17.9
+mrect metal2 4.6 17.5 4.86 [expr {$YPP+0.9}]
 mv1 4.73 [expr {$YPP+0.6}]
 # gate lines (metal1, u 0.75..1.04): xm3's pad to xm5's pad (gate o2 west, o1 east)
 mrect metal1 0.75 [expr {$YL+2.16}] 1.04 [expr {$YPP-0.205}]
-# o1 / o2 cross on metal3: o1 at y 14.0 from u 0.6 west to u 1.9 east,
-# o2 at y 14.9 from u 0.6 east to u 1.9 west; each lands on the other gate
+# o1 / o2 cross on metal3: o1 at y 15.9 from u 0.6 west to u 1.9 east,
+# o2 at y 16.8 from u 0.6 east to u 1.9 west; each lands on the other gate
 # line by a metal1 jog
-draw_rect metal3 [xw 0.8] 13.8 [xe 2.1] 14.2
-v2at [xw 0.6] 14.0
-draw_v12 [xe 1.9] 14.0
-draw_rect metal1 [xe 0.95] 13.86 [xe 2.06] 14.14
-draw_rect metal3 [xw 2.1] 14.7 [xe 0.8] 15.1
-v2at [xe 0.6] 14.9
-draw_v12 [xw 1.9] 14.9
-draw_rect metal1 [xw 2.06] 14.76 [xw 0.95] 15.04
+draw_rect metal3 [xw 0.8] 15.7 [xe 2.1] 16.1
+v2at [xw 0.6] 15.9
+draw_v12 [xe 1.9] 15.9
+draw_rect metal1 [xe 0.95] 15.76 [xe 2.06] 16.04
+draw_rect metal3 [xw 2.1] 16.6 [xe 0.8] 17
+v2at [xe 0.6] 16.8
+draw_v12 [xw 1.9] 16.8
+draw_rect metal1 [xw 2.06] 16.66 [xw 0.95] 16.94
 
 # ============================================================================
-# core PMOS: xm5/xm6, dummies, xm7..xm10 (n-well ring y 15..21.2)
+# core PMOS: xm5/xm6, dummies, xm7..xm10 (n-well ring y 16.9..23.1)
 # ============================================================================
 set PR_U 7.2
-comp_ring n [xw $PR_U] 15.0 [xe $PR_U] 21.2 0.6 {s}
+comp_ring n [xw $PR_U] 16.9 [xe $PR_U] 23.1 0.6 {s}
 # xm5 (west) / xm6 (east): one finger 3 x 0.3, drain inner, pad south
 mmos {xm5 xm6} sky130_fd_pr__pfet_01v8 3 0.3 1 1.335 $YPP {topc 0}
 mmos {xdq_w xdq_e} sky130_fd_pr__pfet_01v8 3 0.3 1 2.615 $YPP {botc 0}
 # dummies tied through their north pads to the ring's north side
-mrect metal1 1.765 [expr {$YPP+2.8}] 2.585 21.0
+mrect metal1 1.765 [expr {$YPP+2.8}] 2.585 22.9
 # xm7 (VDD | o1) and xm9 (n1 | VDD) west, pads south on STROBE; xm8 and
 # xm10 mirrored east
 mmos {xm7 xm8} sky130_fd_pr__pfet_01v8 1 0.15 1 3.745 $YPP {topc 0}
 mmos {xm9 xm10} sky130_fd_pr__pfet_01v8 1 0.15 1 4.875 $YPP {topc 0}
 mrect metal1 3.235 [expr {$YPP-0.435}] 5.41 [expr {$YPP-0.205}]
-mv12 5.25 16.08
-mrect metal3 5.05 15.88 [expr {$SX+0.2}] 16.28
+mv12 5.25 17.98
+mrect metal3 5.05 17.78 [expr {$SX+0.2}] 18.18
 # VDD strips (u 1.19, 3.6 and 4.29) up to the ring
-mrect metal1 1.075 [expr {$YPP+2.9}] 1.305 21.0
-mrect metal1 3.485 [expr {$YPP+0.9}] 3.715 21.0
-mrect metal1 4.175 [expr {$YPP+0.9}] 4.405 21.0
-# o1 / o2: inner strips up to a metal2 line at y 20.0
-mrect metal1 0.485 [expr {$YPP+2.9}] 0.715 20.2
-mrect metal1 3.045 [expr {$YPP+0.9}] 3.275 20.2
-mv1 0.6 20.0
-mv1 3.16 20.0
-mrect metal2 0.47 19.8 3.29 20.2
+mrect metal1 1.075 [expr {$YPP+2.9}] 1.305 22.9
+mrect metal1 3.485 [expr {$YPP+0.9}] 3.715 22.9
+mrect metal1 4.175 [expr {$YPP+0.9}] 4.405 22.9
+# o1 / o2: inner strips up to a metal2 line at y 21.9
+mrect metal1 0.485 [expr {$YPP+2.9}] 0.715 22.1
+mrect metal1 3.045 [expr {$YPP+0.9}] 3.275 22.1
+mv1 0.6 21.9
+mv1 3.16 21.9
+mrect metal2 0.47 21.7 3.29 22.1
 
 # ============================================================================
-# buffers and SR latch (n-well ring y 20.6..25.3, substrate ring 26.2..30.9)
+# buffers and SR latch (n-well ring y 22.5..27.2, substrate ring 28.1..32.8)
 # ============================================================================
 # columns from the axis out: xb1a (u 0.84), xb1b (u 2.3), the NAND (u 3.8);
-# PMOS top-aligned at y 23.8 with pads north, NMOS bottom-aligned at y 28.8
+# PMOS top-aligned at y 25.7 with pads north, NMOS bottom-aligned at y 30.7
 # with pads south; drains cross the gap on metal2, gates on metal1
-comp_ring n [xw $PR_U] 20.6 [xe $PR_U] 25.3 0.6 {n}
-comp_ring p [xw $PR_U] 26.2 [xe $PR_U] 30.9 0.6 {s}
-draw_rect nwell [xw [expr {$PR_U+0.18}]] 14.82 [xe [expr {$PR_U+0.18}]] 25.48
+comp_ring n [xw $PR_U] 22.5 [xe $PR_U] 27.2 0.6 {n}
+comp_ring p [xw $PR_U] 28.1 [xe $PR_U] 32.8 0.6 {s}
+draw_rect nwell [xw [expr {$PR_U+0.18}]] 16.72 [xe [expr {$PR_U+0.18}]] 27.38
 
-set YT 23.8
-set YN 28.8
+set YT 25.7
+set YN 30.7
 # inverters: inner strip source, outer strip drain
 foreach {pre uo wn wp} {xb1a 1.57 0.42 1 xb1b 3.03 0.84 2} {
     set pre2 [string map {xb1 xb2} $pre]
@@ -244,8 +256,8 @@ foreach {pre uo wn wp} {xb1a 1.57 0.42 1 xb1b 3.03 0.84 2} {
     set ud [expr {$uo - 0.145}]
     set ug [expr {$uo - 0.365}]
     # sources to the rings
-    mrect metal1 [expr {$us-0.115}] 21.0 [expr {$us+0.115}] [expr {$YT-$wp+0.5}]
-    mrect metal1 [expr {$us-0.115}] [expr {$YN+$wn-0.2}] [expr {$us+0.115}] 30.7
+    mrect metal1 [expr {$us-0.115}] 22.9 [expr {$us+0.115}] [expr {$YT-$wp+0.5}]
+    mrect metal1 [expr {$us-0.115}] [expr {$YN+$wn-0.2}] [expr {$us+0.115}] 32.6
     # drain: metal2 from the PMOS to the NMOS
     mv1 $ud [expr {$YT-0.35}]
     mv1 $ud [expr {$YN+0.21}]
@@ -263,67 +275,67 @@ mmos {xsr1_pa xsr2_pa} sky130_fd_pr__pfet_01v8 2 0.15 1 5.66 [expr {$YT-2}] {bot
 mrect metal1 4.27 [expr {$YN+0.35}] 5.19 [expr {$YN+0.65}]
 mrect metal1 4.27 [expr {$YT-1.65}] 5.19 [expr {$YT-1.35}]
 # sources: PMOS strips at u 3.945 and 5.515 down, NMOS strip at u 3.945 up
-foreach us {3.945 5.515} { mrect metal1 [expr {$us-0.115}] 21.0 [expr {$us+0.115}] [expr {$YT-1.5}] }
-mrect metal1 3.83 [expr {$YN+0.8}] 4.06 30.7
-# output Y: PMOS strip u 5.075 to y 25.0, over to u 5.515, up to the NMOS strip
+foreach us {3.945 5.515} { mrect metal1 [expr {$us-0.115}] 22.9 [expr {$us+0.115}] [expr {$YT-1.5}] }
+mrect metal1 3.83 [expr {$YN+0.8}] 4.06 32.6
+# output Y: PMOS strip u 5.075 to y 26.9, over to u 5.515, up to the NMOS strip
 mv1 5.075 [expr {$YT-0.35}]
-mrect metal2 4.945 [expr {$YT-0.35}] 5.205 25.2
-mrect metal2 4.945 24.8 5.645 25.2
+mrect metal2 4.945 [expr {$YT-0.35}] 5.205 27.1
+mrect metal2 4.945 26.7 5.645 27.1
 mv1 5.515 [expr {$YN+0.5}]
-mrect metal2 5.385 24.8 5.645 [expr {$YN+0.5}]
+mrect metal2 5.385 26.7 5.645 [expr {$YN+0.5}]
 # gate lines B (u 4.165) and A (u 5.295)
 foreach ug {4.165 5.295} { mrect metal1 [expr {$ug-0.145}] [expr {$YT+0.205}] [expr {$ug+0.145}] [expr {$YN-0.16}] }
 
 # ---- connections in the gap ---------------------------------------------------
-# o1 / o2: metal3 from the core's metal2 line at u 0.6 up to y 24.75, onto
+# o1 / o2: metal3 from the core's metal2 line at u 0.6 up to y 26.65, onto
 # the xb1a / xb2a gate line by a metal1 jog
-mv12 0.6 20.0
-mrect metal3 0.4 19.8 0.8 24.95
-mv12 0.6 24.75
-mrect metal1 0.44 24.61 1.35 24.89
+mv12 0.6 21.9
+mrect metal3 0.4 21.7 0.8 26.85
+mv12 0.6 26.65
+mrect metal1 0.44 26.51 1.35 26.79
 # o1b / o2b: xb1a's drain (u 1.425) to xb1b's gate (u 2.665), landing at 2.115
-mrect metal2 1.295 25.4 2.245 25.8
-mv1 2.115 25.6
-mrect metal1 1.975 25.46 2.81 25.74
+mrect metal2 1.295 27.3 2.245 27.7
+mv1 2.115 27.5
+mrect metal1 1.975 27.36 2.81 27.64
 # s1 / s2: xb1b's drain (u 2.885) to the NAND's B (u 4.165), landing at 3.615
-mrect metal2 2.755 26.3 3.745 26.7
-mv1 3.615 26.5
-mrect metal1 3.475 26.36 4.31 26.64
+mrect metal2 2.755 28.2 3.745 28.6
+mv1 3.615 28.4
+mrect metal1 3.475 28.26 4.31 28.54
 # D (west output) to the east NAND's A; DB (east output) to the west A.
-# A lines jog out to u 6.1: west at y 25.6 (DB), east at y 26.5 (D)
-v2at [xw 5.515] 26.5
-draw_rect metal3 [xw 5.655] 26.3 [xe 6.3] 26.7
-draw_v12 [xe 6.1] 26.5
-draw_rect metal1 [xe 5.15] 26.36 [xe 6.26] 26.64
-v2at [xe 5.515] 25.6
-draw_rect metal3 [xw 6.3] 25.4 [xe 5.655] 25.8
-draw_v12 [xw 6.1] 25.6
-draw_rect metal1 [xw 6.26] 25.46 [xw 5.15] 25.74
+# A lines jog out to u 6.1: west at y 27.5 (DB), east at y 28.4 (D)
+v2at [xw 5.515] 28.4
+draw_rect metal3 [xw 5.655] 28.2 [xe 6.3] 28.6
+draw_v12 [xe 6.1] 28.4
+draw_rect metal1 [xe 5.15] 28.26 [xe 6.26] 28.54
+v2at [xe 5.515] 27.5
+draw_rect metal3 [xw 6.3] 27.3 [xe 5.655] 27.7
+draw_v12 [xw 6.1] 27.5
+draw_rect metal1 [xw 6.26] 27.36 [xw 5.15] 27.64
 
 # ============================================================================
 # supplies, labels, ports
 # ============================================================================
 # VSS: metal2 straps from the core ring's sides (u 8.0) to the top ring
-mrect metal2 7.87 12.8 8.13 28.7
-mv1 8.0 13.0
-mv1 8.0 28.5
-mrect metal1 6.9 28.31 8.16 28.69
+mrect metal2 7.87 14.7 8.13 30.6
+mv1 8.0 14.9
+mv1 8.0 30.4
+mrect metal1 6.9 30.21 8.16 30.59
 
 # inner nets probed or compared
-foreach {name x y} [list o1 [xw 0.6] 13.0 o2 [xe 0.6] 13.0 n1 [xw 1.19] 13.0 n2 [xe 1.19] 13.0 \
-        o1b [xw 1.425] 26.5 o2b [xe 1.425] 26.5 s1 [xw 2.885] 27.5 s2 [xe 2.885] 27.5] {
+foreach {name x y} [list o1 [xw 0.6] 14.9 o2 [xe 0.6] 14.9 n1 [xw 1.19] 14.9 n2 [xe 1.19] 14.9 \
+        o1b [xw 1.425] 28.4 o2b [xe 1.425] 28.4 s1 [xw 2.885] 29.4 s2 [xe 2.885] 29.4] {
     draw_label $name metal2 $x $y
 }
 draw_label tail metal3 $XC 3.0
 
 # ports, in the schematic's order
-draw_pin VDD metal1 1 [xw $PR_U] 20.6 [xw [expr {$PR_U-0.6}]] 21.2 power
+draw_pin VDD metal1 1 [xw $PR_U] 22.5 [xw [expr {$PR_U-0.6}]] 23.1 power
 draw_pin VSS metal1 2 [xw $NR_U] 0.0 [xe $NR_U] 0.6 ground
 draw_pin INP metal2 3 0.0 [expr {$YINP-0.2}] 0.4 [expr {$YINP+0.2}] signal
 draw_pin INN metal2 4 [expr {$comp_W-0.4}] [expr {$YINN-0.2}] $comp_W [expr {$YINN+0.2}] signal
 draw_pin STROBE metal3 5 [xw [expr {$SX+0.2}]] 0.0 [xw [expr {$SX-0.2}]] 0.4 signal
-draw_pin D metal3 6 [xw 3.4] 26.3 [xw 3.0] 26.7 signal
-draw_pin DB metal3 7 [xe 3.0] 25.4 [xe 3.4] 25.8 signal
+draw_pin D metal3 6 [xw 3.4] 28.2 [xw 3.0] 28.6 signal
+draw_pin DB metal3 7 [xe 3.0] 27.3 [xe 3.4] 27.7 signal
 
 # ---- write ------------------------------------------------------------------------
 draw_outline $comp_W $comp_H
