@@ -167,10 +167,10 @@ draw_rect metal2 [xw 4.07] [expr {$YINN-0.2}] $comp_W [expr {$YINN+0.2}]
 # gate pad north at u 0.75..1.04
 set YL 12.7
 mmos {xm3 xm4} sky130_fd_pr__nfet_01v8 2 0.3 1 1.335 $YL {botc 0}
-mmos {xdl_w xdl_e} sky130_fd_pr__nfet_01v8 2 0.3 1 2.615 $YL {botc 0}
-# dummies tied through their north pads to the ring's sides
-mrect metal1 1.765 [expr {$YL+1.8}] 2.585 [expr {$YL+2.39}]
-mrect metal1 [expr {$NR_U-0.55}] [expr {$YL+2.16}] 1.765 [expr {$YL+2.39}]
+mmos {xdl_w xdl_e} sky130_fd_pr__nfet_01v8 2 0.3 1 2.615 $YL {topc 0}
+# dummies tied through their south pads to the ring's sides
+mrect metal1 1.765 [expr {$YL-0.39}] 2.585 [expr {$YL+0.2}]
+mrect metal1 [expr {$NR_U-0.55}] [expr {$YL-0.39}] 1.765 [expr {$YL-0.16}]
 # n1 / n2: metal3 from the pair's bands up to the outer strips; both span
 # from the n2 band up, so each crosses the other's band alike
 set YLM [expr {$YL + 1.0}]
@@ -187,25 +187,28 @@ mv1 0.6 $YLM
 # metal2 verticals: o1/o2 (u 0.6) to xm5/xm6's drains; n1/n2 (u 1.19) to
 # y 17.7, then out to xm9/xm10's drains (u 4.73)
 set YPP 18.3                  ;# core PMOS diffusions
-mrect metal2 0.47 $YLM 0.73 [expr {$YPP+0.9}]
-mv1 0.6 [expr {$YPP+0.7}]
+mrect metal2 0.47 $YLM 0.73 [expr {$YPP+1.5}]
+mv1 0.6 [expr {$YPP+0.6}]
 mrect metal2 1.06 $YLM 1.32 17.9
 mrect metal2 1.06 17.5 4.86 17.9
 mrect metal2 4.6 17.5 4.86 [expr {$YPP+0.9}]
 mv1 4.73 [expr {$YPP+0.6}]
-# gate lines (metal1, u 0.75..1.04): xm3's pad to xm5's pad (gate o2 west, o1 east)
-mrect metal1 0.75 [expr {$YL+2.16}] 1.04 [expr {$YPP-0.205}]
-# o1 / o2 cross on metal3: o1 at y 15.9 from u 0.6 west to u 1.9 east,
-# o2 at y 16.8 from u 0.6 east to u 1.9 west; each lands on the other gate
-# line by a metal1 jog
-draw_rect metal3 [xw 0.8] 15.7 [xe 2.1] 16.1
-v2at [xw 0.6] 15.9
-draw_v12 [xe 1.9] 15.9
-draw_rect metal1 [xe 0.95] 15.76 [xe 2.06] 16.04
-draw_rect metal3 [xw 2.1] 16.6 [xe 0.8] 17
-v2at [xe 0.6] 16.8
-draw_v12 [xw 1.9] 16.8
-draw_rect metal1 [xw 2.06] 16.66 [xw 0.95] 16.94
+# gate path (metal1) from xm3's pad to xm5's pad (gate o2 west, o1 east):
+# out at the pad levels to u 1.91 and up there, 1.2 um from the drain line,
+# as o1 to o2 costs the most delay (0.3 ns at ss_cold for 2 fF)
+mrect metal1 0.75 [expr {$YL+2.16}] 2.07 [expr {$YL+2.39}]
+mrect metal1 1.75 [expr {$YL+2.16}] 2.07 [expr {$YPP-0.205}]
+mrect metal1 0.75 [expr {$YPP-0.435}] 2.07 [expr {$YPP-0.205}]
+# o1 / o2 cross on metal3, 1.7 um apart: o1 at y 15.4 from u 0.6 west to
+# the east gate path, o2 at y 17.1 from u 0.6 east to the west one
+draw_rect metal3 [xw 0.75] 15.25 [xe 2.06] 15.55
+v2at [xw 0.6] 15.4
+draw_v12 [xe 1.91] 15.4
+draw_rect metal3 [xw 2.06] 16.95 [xe 0.75] 17.25
+v2at [xe 0.6] 17.1
+draw_v12 [xw 1.91] 17.1
+# VSS shield (metal2) on the axis between the drain lines
+draw_rect metal2 [expr {$XC-0.1}] 11.8 [expr {$XC+0.1}] [expr {$YPP+1.5}]
 
 # ============================================================================
 # core PMOS: xm5/xm6, dummies, xm7..xm10 (n-well ring y 16.9..23.1)
@@ -228,12 +231,12 @@ mrect metal3 5.05 17.78 [expr {$SX+0.2}] 18.18
 mrect metal1 1.075 [expr {$YPP+2.9}] 1.305 22.9
 mrect metal1 3.485 [expr {$YPP+0.9}] 3.715 22.9
 mrect metal1 4.175 [expr {$YPP+0.9}] 4.405 22.9
-# o1 / o2: inner strips up to a metal2 line at y 21.9
-mrect metal1 0.485 [expr {$YPP+2.9}] 0.715 22.1
-mrect metal1 3.045 [expr {$YPP+0.9}] 3.275 22.1
-mv1 0.6 21.9
-mv1 3.16 21.9
-mrect metal2 0.47 21.7 3.29 22.1
+# o1 / o2: xm5's drain to xm7's on metal2 low across the diffusions,
+# clear of the VDD strips' ends and the ring (o1 to VDD was the
+# largest load on the extracted o1); metal3 up to the buffers from y 19.6
+mrect metal2 0.47 [expr {$YPP+0.4}] 3.29 [expr {$YPP+0.8}]
+mv1 3.16 [expr {$YPP+0.6}]
+mv2 0.65 [expr {$YPP+1.3}]
 
 # ============================================================================
 # buffers and SR latch (n-well ring y 22.5..27.2, substrate ring 28.1..32.8)
@@ -258,10 +261,15 @@ foreach {pre uo wn wp} {xb1a 1.57 0.42 1 xb1b 3.03 0.84 2} {
     # sources to the rings
     mrect metal1 [expr {$us-0.115}] 22.9 [expr {$us+0.115}] [expr {$YT-$wp+0.5}]
     mrect metal1 [expr {$us-0.115}] [expr {$YN+$wn-0.2}] [expr {$us+0.115}] 32.6
-    # drain: metal2 from the PMOS to the NMOS
+    # drain: metal2 from the PMOS to the NMOS, the line 0.375 um out of
+    # the strip so that it runs by the next gate's line (its own net), not
+    # by its own input's
+    set ux [expr {$ud + 0.375}]
     mv1 $ud [expr {$YT-0.35}]
     mv1 $ud [expr {$YN+0.21}]
-    mrect metal2 [expr {$ud-0.13}] [expr {$YT-0.35}] [expr {$ud+0.13}] [expr {$YN+0.21}]
+    mrect metal2 [expr {$ud-0.13}] [expr {$YT-0.51}] [expr {$ux+0.13}] [expr {$YT-0.19}]
+    mrect metal2 [expr {$ud-0.13}] [expr {$YN+0.05}] [expr {$ux+0.13}] [expr {$YN+0.37}]
+    mrect metal2 [expr {$ux-0.13}] [expr {$YT-0.51}] [expr {$ux+0.13}] [expr {$YN+0.37}]
     # gate line
     mrect metal1 [expr {$ug-0.145}] [expr {$YT+0.205}] [expr {$ug+0.145}] [expr {$YN-0.16}]
 }
@@ -287,18 +295,20 @@ mrect metal2 5.385 26.7 5.645 [expr {$YN+0.5}]
 foreach ug {4.165 5.295} { mrect metal1 [expr {$ug-0.145}] [expr {$YT+0.205}] [expr {$ug+0.145}] [expr {$YN-0.16}] }
 
 # ---- connections in the gap ---------------------------------------------------
-# o1 / o2: metal3 from the core's metal2 line at u 0.6 up to y 26.65, onto
+# o1 / o2: metal3 from the core's drain line at u 0.65 up to y 26.65, onto
 # the xb1a / xb2a gate line by a metal1 jog
-mv12 0.6 21.9
-mrect metal3 0.4 21.7 0.8 26.85
-mv12 0.6 26.65
+mrect metal3 0.5 [expr {$YPP+1.1}] 0.8 26.85
+mv12 0.65 26.65
+# VDD shield (metal3) on the axis between them, onto the ring at y 22.8
+draw_rect metal3 [expr {$XC-0.15}] [expr {$YPP+1.1}] [expr {$XC+0.15}] 26.85
+draw_v12 $XC 22.8
 mrect metal1 0.44 26.51 1.35 26.79
-# o1b / o2b: xb1a's drain (u 1.425) to xb1b's gate (u 2.665), landing at 2.115
-mrect metal2 1.295 27.3 2.245 27.7
+# o1b / o2b: xb1a's drain line (u 1.8) to xb1b's gate (u 2.665), landing at 2.115
+mrect metal2 1.67 27.3 2.245 27.7
 mv1 2.115 27.5
 mrect metal1 1.975 27.36 2.81 27.64
-# s1 / s2: xb1b's drain (u 2.885) to the NAND's B (u 4.165), landing at 3.615
-mrect metal2 2.755 28.2 3.745 28.6
+# s1 / s2: xb1b's drain line (u 3.26) to the NAND's B (u 4.165), landing at 3.615
+mrect metal2 3.13 28.2 3.745 28.6
 mv1 3.615 28.4
 mrect metal1 3.475 28.26 4.31 28.54
 # D (west output) to the east NAND's A; DB (east output) to the west A.
@@ -323,7 +333,7 @@ mrect metal1 6.9 30.21 8.16 30.59
 
 # inner nets probed or compared
 foreach {name x y} [list o1 [xw 0.6] 14.9 o2 [xe 0.6] 14.9 n1 [xw 1.19] 14.9 n2 [xe 1.19] 14.9 \
-        o1b [xw 1.425] 28.4 o2b [xe 1.425] 28.4 s1 [xw 2.885] 29.4 s2 [xe 2.885] 29.4] {
+        o1b [xw 1.8] 28.4 o2b [xe 1.8] 28.4 s1 [xw 3.26] 29.4 s2 [xe 3.26] 29.4] {
     draw_label $name metal2 $x $y
 }
 draw_label tail metal3 $XC 3.0
