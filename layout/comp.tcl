@@ -24,7 +24,9 @@
 # pair of the full pair width, and the tail band lies between them.
 # Latch pairs xm3/xm4 and xm5/xm6: one finger each, drain (o1, o2) on the
 # inner strip, mirror images with a dummy outside each. o1 and o2 cross to
-# the other side's gates on metal3 with equal lengths.
+# the other side's gates on metal3 with equal lengths, 1.7 um apart, and a
+# VSS (metal2) and a VDD (metal3) shield run between their lines on the
+# axis: the coupling between o1 and o2 slows the decision most.
 
 source [file join [file dirname [info script]] draw.tcl]
 
