@@ -100,7 +100,8 @@ SPEC    ?= build/signoff/sdm/spec
 STEPRUN ?= $(SPEC)/int1_step/ss_hot
 LOOPRUN ?= $(SPEC)/ota1_loop/ff_cold
 plots: gds
-	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/int1.gds -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/int1_layout.png
+	@for cell in $(DRAWN); do klayout -zz -r doc/plots/layout.py -rd gds=build/layout/$$cell.gds \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/$${cell}_layout.png || exit 1; done
 	$(PYTHON) doc/plots/curves.py --sndr $(SNDRDIR) --source "make sndr CORNER=$(CORNER) VDD=$(VDD) TEMP=$(TEMP)"
 	$(PYTHON) doc/plots/curves.py --step $(STEPRUN) --loop $(LOOPRUN) --source "signoff run signoff/sdm.toml"
 

@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# layout.py  PNG of int1's layout for the datasheet
+# layout.py  PNG of a drawn block's layout for the datasheet
 # ----------------------------------------------------------------------------
 # Run by `make plots`: klayout -zz -r doc/plots/layout.py -rd gds=... -rd lyp=... -rd png=...
 import sys
 
 import pya
 
-WIDTH_PX = 1000
+SIDE_PX = 900             # the longer side
 
 for name in ("gds", "lyp", "png"):
     if name not in globals():
@@ -22,6 +22,6 @@ view.set_config("text-visible", "false")
 view.zoom_fit()
 
 box = view.active_cellview().cell.dbbox()
-height_px = max(200, int(WIDTH_PX * box.height() / box.width()))
-view.save_image(png, WIDTH_PX, height_px)
+scale = SIDE_PX / max(box.width(), box.height())
+view.save_image(png, max(200, int(scale * box.width())), max(200, int(scale * box.height())))
 print(f"{png}: {box.width():.1f} x {box.height():.1f} um")
