@@ -17,7 +17,7 @@ SNDRDIR := build/sndr/$(CORNER)_$(VDD)_$(TEMP)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN   := int1
+DRAWN   := int1 int2
 
 .PHONY: size sim sndr gds layout extract plots test pytest signoff clean
 

@@ -41,14 +41,4 @@ xsrpn   botn  RNB  REFP VDD sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 nf=2
 xsrnn   botn  RP   REFN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* wire and plate loads, estimates
-* MIM bottom plates carry about 9 fF each to the substrate.
-cwbotp   botp  VSS 20f
-cwbotn   botn  VSS 20f
-cwtopp   topp  VSS 5f
-cwtopn   topn  VSS 5f
-cwsump   sump  VSS 10f
-cwsumn   sumn  VSS 10f
-cwoutp   OUTP  VSS 20f
-cwoutn   OUTN  VSS 20f
 .ends int2

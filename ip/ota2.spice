@@ -68,11 +68,4 @@ xsrbn1 crbn  OUTN  P1 P1B VDD VSS tgate wn=0.42 wp=0.84
 xsrtn2 crtn  VBCM  P2 P2B VDD VSS tgate wn=0.42 wp=0.84
 xsrbn2 crbn  VCM   P2 P2B VDD VSS tgate wn=0.42 wp=0.84
 
-* wire loads, estimates
-cwfoldp  foldp VSS 5f
-cwfoldn  foldn VSS 5f
-cwdrvp   drvp  VSS 5f
-cwdrvn   drvn  VSS 5f
-cwcmc    cmc   VSS 5f
-cwtail   tail  VSS 5f
 .ends ota2
