@@ -70,7 +70,7 @@ rr1    xint1.xota_cmc   r1     {1/(fclk*0.2p)}
 br1    r1     0      v = v(vbcm) - v(vcm) + (v(outp) + v(outn))/2
 rs2p   xint2.sump       vtp    {1/(fclk*0.5p)}
 rs2n   xint2.sumn       vtp    {1/(fclk*0.5p)}
-rr2    xint2.xota.cmc   r2     {1/(fclk*0.2p)}
+rr2    xint2.xota_cmc   r2     {1/(fclk*0.2p)}
 br2    r2     0      v = v(vbcm) - v(vcm) + (v(x2p) + v(x2n))/2
 
 * loop breaks at ota1's probe resistors, 1 A AC each when on

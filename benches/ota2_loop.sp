@@ -74,15 +74,15 @@ rlatch xcomp.o1   0      {hold > 0.5 ? 1k : 1e12}
 rs2p   xint2.sump       vtp    {1/(fclk*0.5p)}
 rs2n   xint2.sumn       sweepp {1/(fclk*0.5p)}
 vsweepp sweepp vtp   0
-rr2    xint2.xota.cmc   r2     {1/(fclk*0.2p)}
+rr2    xint2.xota_cmc   r2     {1/(fclk*0.2p)}
 br2    r2     0      v = v(vbcm) - v(vcm) + (v(outp) + v(outn))/2
 
 * loop breaks at ota2's probe resistors, 1 A AC each when on
 * A current across a probe is a series voltage of R volts in it.
-ivpos  xint2.xota.drvp  outp   dc 0 ac 0
-ivneg  xint2.xota.drvn  outn   dc 0 ac 0
-iipos  0      xint2.xota.drvp  dc 0 ac 0
-iineg  0      xint2.xota.drvn  dc 0 ac 0
+ivpos  xint2.xota_drvp  outp   dc 0 ac 0
+ivneg  xint2.xota_drvn  outn   dc 0 ac 0
+iipos  0      xint2.xota_drvp  dc 0 ac 0
+iineg  0      xint2.xota_drvn  dc 0 ac 0
 
 * a copy of the probe: its drop at 1 A is the probe's resistance at this corner
 rcopy  copy   0      sky130_fd_pr__res_generic_m1 w=2 l=4
@@ -128,14 +128,14 @@ foreach run vpos vneg ipos ineg
   alter i$run ac = 1
   ac dec 40 10 10g
   let r_probe = real(v(copy))
-  let xp_re = real(v(xint2.xota.drvp))
-  let xp_im = imag(v(xint2.xota.drvp))
-  let xn_re = real(v(xint2.xota.drvn))
-  let xn_im = imag(v(xint2.xota.drvn))
-  let dropp_re = real(v(xint2.xota.drvp) - v(outp))
-  let dropp_im = imag(v(xint2.xota.drvp) - v(outp))
-  let dropn_re = real(v(xint2.xota.drvn) - v(outn))
-  let dropn_im = imag(v(xint2.xota.drvn) - v(outn))
+  let xp_re = real(v(xint2.xota_drvp))
+  let xp_im = imag(v(xint2.xota_drvp))
+  let xn_re = real(v(xint2.xota_drvn))
+  let xn_im = imag(v(xint2.xota_drvn))
+  let dropp_re = real(v(xint2.xota_drvp) - v(outp))
+  let dropp_im = imag(v(xint2.xota_drvp) - v(outp))
+  let dropn_re = real(v(xint2.xota_drvn) - v(outn))
+  let dropn_im = imag(v(xint2.xota_drvn) - v(outn))
   wrdata integrate_{$run}.txt r_probe xp_re xp_im xn_re xn_im dropp_re dropp_im dropn_re dropn_im
   alter i$run ac = 0
 end
@@ -164,14 +164,14 @@ foreach run vpos vneg ipos ineg
   alter i$run ac = 1
   ac dec 40 10 10g
   let r_probe = real(v(copy))
-  let xp_re = real(v(xint2.xota.drvp))
-  let xp_im = imag(v(xint2.xota.drvp))
-  let xn_re = real(v(xint2.xota.drvn))
-  let xn_im = imag(v(xint2.xota.drvn))
-  let dropp_re = real(v(xint2.xota.drvp) - v(outp))
-  let dropp_im = imag(v(xint2.xota.drvp) - v(outp))
-  let dropn_re = real(v(xint2.xota.drvn) - v(outn))
-  let dropn_im = imag(v(xint2.xota.drvn) - v(outn))
+  let xp_re = real(v(xint2.xota_drvp))
+  let xp_im = imag(v(xint2.xota_drvp))
+  let xn_re = real(v(xint2.xota_drvn))
+  let xn_im = imag(v(xint2.xota_drvn))
+  let dropp_re = real(v(xint2.xota_drvp) - v(outp))
+  let dropp_im = imag(v(xint2.xota_drvp) - v(outp))
+  let dropn_re = real(v(xint2.xota_drvn) - v(outn))
+  let dropn_im = imag(v(xint2.xota_drvn) - v(outn))
   wrdata hold_{$run}.txt r_probe xp_re xp_im xn_re xn_im dropp_re dropp_im dropn_re dropn_im
   alter i$run ac = 0
 end
