@@ -92,7 +92,8 @@ set ::ota2_XS 6.0
 set ::ota2_yA 118.16
 set ::ota2_yB [expr {118.16 + 45.65 + 1.88}]
 set ::ota2_xP 67.5           ;# axis of the input pair and the NMOS cascodes
-set ::ota2_TP 9.2            ;# sink track pitch (8 um tracks)
+set ::ota2_TP 9.2            ;# sink track pitch
+set ::ota2_TW 2.5            ;# sink track width
 
 proc ota2_sinkrow {row y0 order} {
     set XS $::ota2_XS
@@ -140,22 +141,23 @@ proc ota2_nmos {} {
     draw_rect metal1 [expr {$XS+7.60}] [expr {$ya2+0.16}] [expr {$xe-7.60}] [expr {$::ota2_yB-0.16}]
     set ::ota2_vbn_y [expr {($ya2 + $::ota2_yB) / 2.0}]
     # metal2 tracks over the rows: A (south to north) VSS midp foldp foldn midn;
-    # B mirrored. Tracks 8 um, 1.2 um apart.
+    # B mirrored. Tracks 2.5 um at 9.2 um pitch: narrow, so that the fold
+    # nets couple little to the gates (VBN), strips and mid nets beneath.
     set xa [expr {$XS - 0.5}]
     set xb [expr {$xe + 0.5}]
     set nets {VSS midp foldp foldn midn}
     set i 0
     foreach n $nets {
         set y1 [expr {$::ota2_yA + 0.3 + $i * $::ota2_TP}]
-        draw_track $stripsA $n $y1 [expr {$y1 + 8.0}] $xa $xb
-        set ::ota2_trA($n) [list $y1 [expr {$y1 + 8.0}]]
+        draw_track $stripsA $n $y1 [expr {$y1 + $::ota2_TW}] $xa $xb
+        set ::ota2_trA($n) [list $y1 [expr {$y1 + $::ota2_TW}]]
         incr i
     }
     set i 0
     foreach n [lreverse $nets] {
         set y1 [expr {$::ota2_yB + 0.3 + $i * $::ota2_TP}]
-        draw_track $stripsB $n $y1 [expr {$y1 + 8.0}] $xa $xb
-        set ::ota2_trB($n) [list $y1 [expr {$y1 + 8.0}]]
+        draw_track $stripsB $n $y1 [expr {$y1 + $::ota2_TW}] $xa $xb
+        set ::ota2_trB($n) [list $y1 [expr {$y1 + $::ota2_TW}]]
         incr i
     }
 }
