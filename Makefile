@@ -19,7 +19,7 @@ TONEBIN ?= 5
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN   := int1 comp
+DRAWN   := int1 int2 comp
 KIT     := $(PDK_ROOT)/sky130A/libs.tech/combined
 
 # ---- corner models, as signoff's corners take them ---------------------------
