@@ -283,3 +283,58 @@ The kit's `.lib ss` and `.lib ff` sections leave resistors and MIM capacitors no
 locked slow corners take them high and the fast one low, so `make sim CORNER=ss` was not the run
 that signoff calls ss_cold. Both targets now include the same model files as signoff's corners
 (`RC` overrides: high, low or nom).
+
+## 33. The kit staggers the gate contacts of multi-finger 0.15 um devices
+
+The first `make gds` of the comparator stopped in draw_mos ("xm0: width 1.25, expected 1.17"). For
+nf > 1 at l = 0.15 um the generator alternates the gate contacts between top and bottom and widens
+the finger pitch. xm0, xm7 to xm10 and the NAND devices are now single fingers on separate
+diffusions, joined by metal1.
+
+## 34. LVS refused the wire estimates of int2, ota2 and comp
+
+The first LVS of each block reported ideal elements: the estimated wire capacitors of the
+schematics. They were removed, as int1's were, since the extraction now carries the wiring. The
+comparator's extraction puts about 7.8 fF of wiring on each of o1 and o2 (18.5 fF against 10.7 fF
+on the schematic), so its 3 fF estimate was 2.6 times low.
+
+## 35. Comparator inputs and tail nodes unbalanced on the first extraction
+
+`signoff extract signoff/comp.toml` gave n1 and n2 12% apart and INP and INN 10% apart. INP's line
+ran beside STROBE and INN's did not, only the pair's south end had gate pads, beside the n2 band,
+and n2's metal3 riser crossed the other bands alone. The lines now run VSS, INP, STROBE, INN, VSS,
+with a VSS line above the pair at the same spacing, gate pads strapped at both ends, and every riser
+spanning the same bands: n1 and n2 within 0.07%, INP and INN within 1.8% of wiring (under 0.2%
+with the gates counted).
+
+## 36. Comparator 54% slower on its first extraction (partly open)
+
+`signoff sim comp --corner ss_cold` gave 2.017 ns on the first extraction against 1.307 ns on the
+schematic. Removing the 2.0 fF between o1 and o2 from the extracted netlist alone gave 0.30 ns back,
+and their 4 fF to the supplies 0.01 ns. The coupling came from metal3 crossings 0.5 um apart, gate
+lines beside the drain lines and parallel lines to the buffers. The gate paths now run 1.2 um off
+the drain lines, the crossings 1.7 um apart, with VSS and VDD shields on the axis: 1.10 fF and
+1.857 ns. The rest, about 0.4 ns over the schematic, sits mostly in the cross-coupled devices' own
+pads and gates and would need another floorplan. comp_resolve's limit is 4 ns.
+
+## 37. capm.11 between ota2's two Cc capacitors
+
+The first DRC of int2 (`signoff run signoff/int2.toml --only drc,lvs`) gave 72 capm.11 markers in
+Magic: the two capacitors' boxes were 1.11 um apart, which leaves 1.31 um between their capm where
+1.34 um is needed. xccn moved to a 1.17 um gap.
+
+## 38. ota2's fold nets carried 228 fF of wiring
+
+On int2's first extraction the fold nets coupled to VSS (58 fF), VBN (53 fF), mid (47 fF) and each
+other (33 fF) through 8 um metal2 tracks over the sink rows, and `signoff sim ota2_loop --corner
+ff_cold` gave a DM margin of 71.1 deg (73.9 on the schematic) and a hold DM margin of 65.7 deg
+(69.0). With 2.5 um tracks the fold nets carry 141 fF and the same run gives 73.3 and 68.4 deg.
+
+## 39. ota2's differential unity-gain frequency 18 to 25% low on the extraction (open)
+
+ota2_loop on the extraction gives a DM unity-gain frequency of 31.9 MHz at ff_cold and 21.9 MHz at
+ss_hot against 40.2 and 26.7 MHz on the schematic with its estimates. With the extraction's
+capacitors removed group by group from the ff_cold deck, the output nets account for 3.5 MHz (OUTP
+to VSS 37 fF, OUTP to OUTN 11 fF), the sum and top nets 3.6 MHz, drv and src 1.6 MHz and the fold
+nets 0.7 MHz; all removed, 43.0 MHz. The margins meet their rows with 73 deg or more, and int2's
+time constant at ss_hot is about 7.3 ns against a 92 ns phase, so nothing fails.
