@@ -72,3 +72,24 @@ printed a kick of 0.506 V differential past x1's start on the schematic (`--sche
 1.588 V) and 0.462 V on the extraction. The extraction also loads the outputs more and makes every
 plate about 4.5% larger, which likely outweighs the sum node's own parasitic; no run separated the
 two. Settling there went from 46.3 ns to 52.0 ns.
+
+## What the extractions of int2 and the comparator added
+
+int2 (`signoff run signoff/int2.toml`, 54020 um2) gives an extracted a2 of 0.50049 on the p side
+and 0.50034 on the n side, from Cs2 and Ci2 with the sum and top nodes' couplings to both sides'
+bottom plates and outputs. Its largest change is to ota2's differential loop, whose unity-gain
+frequency falls 18 to 25% (doc/failures.md 39). The margins move by less than 1.5 deg:
+`signoff sim ota2_loop` gives a DM margin of 73.3 deg at ff_cold and 73.8 deg at ss_cold (73.9 and
+74.8 deg on the schematic with its estimates), and the hold CM margin rises from 65.9 to 69.5 deg
+at ss_cold. int1_step at ss_hot settles in 57.1 ns against 56.9 ns with int2 a schematic.
+
+The comparator (`signoff run signoff/comp.toml`, 631 um2) loads o1 and o2 with 18.5 fF each,
+0.055% apart, where the schematic had 10.7 fF. It resolves 1 mV in 1.857 ns at ss_cold against
+1.179 ns as a schematic without its estimates (`signoff sim comp --corner ss_cold`, with and
+without `--schematic`), 1.644 ns at ss_hot and 0.718 ns at ff_cold. The rest of the slowing is in
+the cross-coupled devices' own pads and gates (doc/failures.md 36).
+
+With both drawn, `signoff sim mod_dc --corner tt` took 547 s against 428 s with int2 a schematic
+(both with int1 and the comparator as noted, on a busy machine), and gave 0.621 against 0.625: one
+bit of 256, where the two bitstreams part at the ninth cycle of the start-up and hold the same 179
+ones over all 288 cycles.
