@@ -89,7 +89,8 @@ The comparator (`signoff run signoff/comp.toml`, 631 um2) loads o1 and o2 with 1
 without `--schematic`), 1.644 ns at ss_hot and 0.718 ns at ff_cold. The rest of the slowing is in
 the cross-coupled devices' own pads and gates (doc/failures.md 36).
 
-With both drawn, `signoff sim mod_dc --corner tt` took 547 s against 428 s with int2 a schematic
-(both with int1 and the comparator as noted, on a busy machine), and gave 0.621 against 0.625: one
+With int2 drawn, `signoff sim mod_dc --corner tt` took 547 s against 428 s with int2 a schematic
+(int1 extracted and the comparator a schematic in both, on a busy machine), and gave 0.621 against
+0.625: one
 bit of 256, where the two bitstreams part at the ninth cycle of the start-up and hold the same 179
 ones over all 288 cycles.
