@@ -97,16 +97,25 @@ def printed(output, name):
 # ---- ota1: gain against output, clip, slew current ---------------------------
 
 def gain_curve(vin, vout, levels=LEVELS):
-    """Open-loop gain (dB) at each output level, from a DC transfer ordered by input, and the clip level.
+    """Secant gain (dB) at each output level, from a DC transfer ordered by input, and the clip level.
 
-    Levels beyond what the sweep reaches take the nearest end's gain."""
-    gain = np.gradient(vout, vin)
+    The summing node sits where the transfer puts the output: at e(x) = vin(x) - vin(0) from
+    balance, the inverse transfer, so the gain that the integrator sees is the secant x / e(x);
+    at balance it is the slope. Levels beyond what the sweep reaches take the end's secant."""
     if np.any(np.diff(vout) <= 0):
         raise CharacteriseError("the DC transfer does not rise monotonically")
+    if not vout[0] < 0 < vout[-1]:
+        raise CharacteriseError("the DC transfer does not pass through balance")
+    balance = transfer.crossing(vin, vout, 0.0)
+    slope = float(np.interp(balance, vin, np.gradient(vout, vin)))
+    reached = np.clip(levels, vout[0], vout[-1])
+    node = np.interp(reached, vout, vin) - balance
+    at_balance = reached == 0
+    gain = np.where(at_balance, slope, reached / np.where(at_balance, 1.0, node))
     if np.any(gain <= 0):
         raise CharacteriseError("the DC transfer has a gain that is not positive")
     clip = min(vout[-1], -vout[0])
-    return 20 * np.log10(np.interp(levels, vout, gain)), clip
+    return 20 * np.log10(gain), clip
 
 
 def slewing(part):
@@ -275,8 +284,16 @@ def comparator(header, netlist, folder):
 
 def ota1_transfer(header, netlist, folder):
     simulate("ota1_dc", compose("ota1_dc.sp", header, netlist), folder)
+    return transfer_curve(folder)
+
+
+def transfer_curve(folder):
+    """ota1's secant gain curve and clip from ota1_dc's four sweeps in the folder."""
     tables = [Path(folder) / f"transfer_{name}.txt" for name in ("neg", "neg_far", "pos", "pos_far")]
-    vin, vout = transfer.read(*map(str, tables))
+    try:
+        vin, vout = transfer.read(*map(str, tables))
+    except waves.WaveError as error:
+        raise CharacteriseError(f"ota1_dc: {error}") from None
     return gain_curve(vin, vout)
 
 

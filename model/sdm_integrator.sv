@@ -50,8 +50,14 @@ module sdm_integrator #(
     return (1.0 - weight) * point(curve, lower) + weight * point(curve, lower + 1);
   endfunction
 
+  // secant gain x/e(x) of the OTA's DC transfer
   function automatic real open_loop_gain(real level);
     return 10.0 ** (curve_at(GAIN, level) / 20.0);
+  endfunction
+
+  // summing node's offset from balance, the inverse transfer e(x)
+  function automatic real summing_node(real level);
+    return level / open_loop_gain(level);
   endfunction
 
   function automatic real limit(real level);
@@ -61,14 +67,15 @@ module sdm_integrator #(
   endfunction
 
   // ---- final value with finite gain --------------------------------------
-  // Charge on the summing node, at -x/A, with Ci, Cp and then Cs on it:
-  //   xf (1 + (1 + a + r)/A(xf)) = x0 (1 + (1 + r)/A(x0)) + a (in - fb)
-  // From x0 = 0 with r = 0 this is the gain a A/(1 + a + A) of (4). A
-  // depends on xf, so the root is found by a few fixed-point steps.
+  // Charge on the summing node, at -e(x), with Ci, Cp and then Cs on it:
+  //   xf + (1 + a + r) e(xf) = x0 + (1 + r) e(x0) + a (in - fb)
+  // With a linear OTA, e(x) = x/A and from x0 = 0 with r = 0 this is the
+  // gain a A/(1 + a + A) of (4). e depends on xf, so the root is found by a
+  // few fixed-point steps.
   function automatic real final_value(real start, real step);
     real a     = cs[STAGE] / ci[STAGE];
     real r     = cp[STAGE] / ci[STAGE];
-    real held  = start * (1.0 + (1.0 + r) / open_loop_gain(start)) + step;
+    real held  = start + (1.0 + r) * summing_node(start) + step;
     real value = start + step;
     for (int iteration = 0; iteration < ITERATIONS; iteration++)
       value = held / (1.0 + (1.0 + a + r) / open_loop_gain(value));

@@ -30,7 +30,7 @@ package sdm_params;
   real tau     [1:2];
   real window  [1:2];
   real clip    [1:2];
-  real gain_db [1:2][0:LEVELS-1];
+  real gain_db [1:2][0:LEVELS-1];  // secant gain x/e(x)
   real sr_rise [1:2][0:LEVELS-1];
   real sr_fall [1:2][0:LEVELS-1];
 

@@ -12,15 +12,53 @@ from model import bench, characterise as ch
 
 # ---- gain against output -----------------------------------------------------
 
-def test_gain_curve_of_a_tanh_transfer():
-    # vout = 1.5 tanh(vin / 1.5 mV): slope 1000 at balance, known at every level
-    vin = np.linspace(-10e-3, 10e-3, 2001)
-    vout = 1.5 * np.tanh(vin / 1.5e-3)
-    gain_db, clip = ch.gain_curve(vin, vout)
-    expected = 20 * np.log10(1000 * (1 - (ch.LEVELS / 1.5) ** 2).clip(1e-9))
-    middle = np.abs(ch.LEVELS) <= 1.2
-    assert np.allclose(gain_db[middle], expected[middle], atol=0.1)
-    assert clip == pytest.approx(1.5, abs=1e-3)
+# tests/cases/model/tanh_transfer: ota1_dc's four sweeps of vout = 1.3 tanh((vin - 0.1 mV) / 0.65 mV),
+# slope 2000 at balance; the summing node sits at e(x) = 0.65 mV atanh(x / 1.3) from balance
+TANH = Path(__file__).parent / "cases" / "model" / "tanh_transfer"
+TANH_V0, TANH_LIMIT = 0.65e-3, 1.3
+
+
+def test_secant_gain_of_a_tanh_transfer():
+    gain_db, clip = ch.transfer_curve(TANH)
+    inside = np.abs(ch.LEVELS) <= 1.2
+    levels = ch.LEVELS[inside]
+    node = levels / 10 ** (gain_db[inside] / 20)
+    expected = TANH_V0 * np.arctanh(levels / TANH_LIMIT)
+    assert np.allclose(node, expected, rtol=1e-3, atol=1e-8)
+    assert gain_db[np.flatnonzero(ch.LEVELS == 0)[0]] == pytest.approx(20 * math.log10(2000), abs=0.01)
+    assert clip == pytest.approx(1.3, abs=1e-3)
+    # the slope's x/A puts the node 1.85 times as far at 1.0 V
+    slope_node = 1.0 * TANH_V0 / (TANH_LIMIT * (1 - (1.0 / TANH_LIMIT) ** 2))
+    assert slope_node / (TANH_V0 * np.arctanh(1.0 / TANH_LIMIT)) > 1.8
+    # beyond the sweep, the end's secant
+    assert gain_db[0] == gain_db[1] and gain_db[-1] == gain_db[-2]
+
+
+def copy_tanh(folder):
+    for table in TANH.iterdir():
+        (folder / table.name).write_text(table.read_text())
+    return folder
+
+
+def test_transfer_curve_refuses_a_missing_table(tmp_path):
+    (copy_tanh(tmp_path) / "transfer_pos_far.txt").unlink()
+    with pytest.raises(ch.CharacteriseError, match="transfer_pos_far"):
+        ch.transfer_curve(tmp_path)
+
+
+def test_transfer_curve_refuses_a_garbled_table(tmp_path):
+    path = copy_tanh(tmp_path) / "transfer_neg.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e-0", "x-0", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ch.CharacteriseError, match="not a number"):
+        ch.transfer_curve(tmp_path)
+
+
+def test_gain_curve_needs_balance():
+    vin = np.linspace(0.5e-3, 2e-3, 61)
+    with pytest.raises(ch.CharacteriseError, match="balance"):
+        ch.gain_curve(vin, 1.3 * np.tanh(vin / 0.65e-3))
 
 
 def test_gain_curve_refuses_a_falling_transfer():

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import loop, sim, sndr
+from model import characterise, loop, sim, sndr
 from sizing import settling
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -217,6 +217,51 @@ def test_gain_read_at_the_output_level(ideal, folder):
     assert found["down"] == pytest.approx(final_value(0.0, -0.6, a, r, gain), abs=1e-6)
     # read at the start instead of the output, the same step lands a millivolt away
     assert abs(0.6 / (1 + (1 + a + r) / gain(0.0)) - first) > 1e-3
+
+
+def tanh_node(level):
+    """Summing node of tests/cases/model/tanh_transfer: vout = 1.3 tanh(vin / 0.65 mV), offset aside."""
+    return 0.65e-3 * np.arctanh(level / 1.3)
+
+
+def root(held, k, node):
+    """xf + k node(xf) = held, by bisection inside the transfer's swing."""
+    low, high = -1.2999, 1.2999
+    for _ in range(200):
+        middle = (low + high) / 2
+        if middle + k * node(middle) < held:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("simulator", sim.SIMULATORS)
+def test_summing_node_of_a_tanh_transfer(ideal, folder, simulator):
+    a, r = 0.5, 0.1
+    gain_db, clip = characterise.transfer_curve(CASES / "tanh_transfer")
+    ideal.update(int1_cp=0.3e-12, int1_clip=clip)
+    for k in range(LEVELS):
+        ideal[f"int1_gain_db_{k}"] = gain_db[k]
+    # 0.575 V steps to 1.15 V, mid-way between levels; then held at zero input
+    cycles = {"up": [(0.35, 0)] * 2, "down": [(-0.35, 1)] * 2, "held": [(0.35, 0)] * 2 + [(0.8, 1)] * 3}
+    found = sim.int1(ideal, [(name, 92e-9, steps) for name, steps in cycles.items()], simulator, folder)
+
+    def expected(steps, node):
+        level = 0.0
+        for u, bit in steps:
+            level = root(level + (1 + r) * node(level) + a * (u - (0.8 if bit else -0.8)), 1 + a + r, node)
+        return level
+
+    for name, steps in cycles.items():
+        assert found[name] == pytest.approx(expected(steps, tanh_node), abs=5e-5)
+    assert found["down"] == pytest.approx(-found["up"], abs=1e-6)
+    assert found["up"] < 1.15 - 1e-3
+    # the slope's x/A, or the node on the other side, lands over 1 mV away
+    slope_node = lambda level: level * 0.65e-3 / (1.3 * (1 - (level / 1.3) ** 2))
+    flipped_node = lambda level: -tanh_node(level)
+    for wrong in (slope_node, flipped_node):
+        assert abs(expected(cycles["up"], wrong) - found["up"]) > 1e-3
 
 
 def test_int1_step_sequences_agree_between_simulators(folder):
