@@ -297,6 +297,14 @@ def transfer_curve(folder):
     return gain_curve(vin, vout)
 
 
+def summing_node(header, netlist, folder):
+    """Cp/Ci of int1's summing node in P2, from int1_node's AC shares of the outputs and references."""
+    ratio = printed(simulate("int1_node", compose("int1_node.sp", header, netlist), folder), "cp_over_ci")
+    if ratio < 0:
+        raise CharacteriseError(f"int1_node: Cp/Ci = {ratio:.4g} is negative")
+    return ratio
+
+
 def steps(header, netlist, folder):
     """The integrating phases of model_steps.sp after the warm-up: (x1 parts, x2 parts)."""
     simulate("model_steps", compose("model_steps.sp", header, netlist), folder)
@@ -322,14 +330,16 @@ def mean_fit(fits):
 
 
 def block_figures(header, netlist, folder):
-    """The short decks, one after another: ota1's transfer, ota2's gain, ota1's noise, the comparator."""
+    """The short decks, one after another: ota1's transfer, int1's summing node, ota2's gain, ota1's
+    noise, the comparator."""
     gain_db, clip = ota1_transfer(header, netlist, folder)
+    cp_over_ci = summing_node(header, netlist, folder)
     ota2_gain_db = printed(simulate("ota2_loop", compose("ota2_loop.sp", header, netlist), folder), "dc_gain_db")
     simulate("ota1_noise", compose("ota1_noise.sp", header, netlist), folder)
     thermal, flicker = noise_densities(str(Path(folder) / "noise_band.txt"), str(netlist))
     delay_1mv, regeneration = comparator(header, netlist, folder)
-    return {"gain_db": gain_db, "clip": clip, "ota2_gain_db": ota2_gain_db, "thermal": thermal,
-            "flicker": flicker, "delay_1mv": delay_1mv, "regeneration": regeneration}
+    return {"gain_db": gain_db, "clip": clip, "cp_over_ci": cp_over_ci, "ota2_gain_db": ota2_gain_db,
+            "thermal": thermal, "flicker": flicker, "delay_1mv": delay_1mv, "regeneration": regeneration}
 
 
 def characterise(header, netlist, folder, vdd, temp):
@@ -352,7 +362,7 @@ def characterise(header, netlist, folder, vdd, temp):
     rise, fall = slew_curves([first[index] for index in FIT_CURVES])
     a = 0.5
     params.update({"int1_cs": 1.5e-12, "int1_ci": 3e-12,
-                   "int1_cp": 3e-12 * max(0.0, (1 / fitted["drop"] - a) / (1 + a)),
+                   "int1_cp": 3e-12 * blocks["cp_over_ci"],
                    "int1_drop": fitted["drop"], "int1_delay": fitted["delay"], "int1_tau": fitted["tau"],
                    "int1_window": float(np.mean([part["window"] for part in first])), "int1_clip": clip})
     for index in range(len(LEVELS)):
@@ -387,7 +397,7 @@ def characterise(header, netlist, folder, vdd, temp):
             moment = part["window"] if window == "whole" else window * 1e-9
             compared[(name, window)] = (moment, float(waves.at(part["time"], part["value"], moment)))
     figures = {"int1_start_v": first[0]["start"], "ota1_gain_mid_db": float(np.interp(0.0, LEVELS, gain_db)), "int1_clip_v": clip,
-               "int1_tau_ns": 1e9 * fitted["tau"], "int1_drop": fitted["drop"],
+               "int1_cp_pf": 1e12 * params["int1_cp"], "int1_tau_ns": 1e9 * fitted["tau"], "int1_drop": fitted["drop"],
                "int1_delay_ns": 1e9 * fitted["delay"], "int1_sr_mid_v_per_us": 1e-6 * float(np.interp(0.0, LEVELS, fall)),
                "int2_tau_ns": 1e9 * fitted2["tau"], "ota2_gain_db": ota2_gain_db,
                "ota_thermal_nv_rthz": 1e9 * math.sqrt(thermal), "ota_flicker_uv_band": 1e6 * math.sqrt(flicker * math.log(BAND_HIGH / BAND_LOW)),

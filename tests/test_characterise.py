@@ -134,6 +134,18 @@ def test_phases_from_clock_edges():
     assert p2d_rise - rise == pytest.approx(1e-9, abs=0.2e-9)
 
 
+# ---- summing node -------------------------------------------------------------
+
+def test_summing_node_of_known_capacitors(tmp_path):
+    # linear stand-ins: Cp/Ci = (0.5 pF + 2 x 0.1 pF) / 3 pF, whatever the leak and ota1's gain
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n.param vref=0.8\n")
+    cells = Path(__file__).parent / "cases" / "model" / "int1_node_cells.spice"
+    assert ch.summing_node(header, cells, tmp_path) == pytest.approx(0.7 / 3, rel=1e-3)
+    output = (tmp_path / "int1_node.log").read_text()
+    assert ch.printed(output, "cs_over_ci") == pytest.approx(0.5, rel=1e-3)
+
+
 # ---- decks and printed figures ---------------------------------------------
 
 def test_compose_takes_a_change_once_only(tmp_path):
