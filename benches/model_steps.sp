@@ -1,22 +1,34 @@
 * model_steps  first integrator's steps for the model: fitted and compared
 * The supply ramps with CLK high (P1), then nwarm cycles carry no charge (the
-* input equals the reference that the bit picks). Fourteen cycles follow, each
-* level set a quarter period before the P2 that transfers it:
+* input equals the reference that the bit picks). Twenty-six cycles follow,
+* each level set a quarter period before the P2 that transfers it:
 *   cycle  u (V)   bit  x1 after (V)
 *   0      -0.20   0    +0.30
 *   1      -0.40   1    -0.30   centre step down, fitted
 *   2      +0.40   0    +0.30   centre step up, fitted
 *   3      +0.28   0    +0.84
 *   4      -0.32   0    +1.08
-*   5      +0.08   1    +0.72   0.36 V down from the edge, fitted
+*   5      +0.08   1    +0.72   0.36 V down from the edge, fitted, kicked
 *   6      -0.08   0    +1.08   0.36 V up to the edge, fitted
 *   7      -0.40   1    +0.48   0.6 V down from the edge, compared
 *   8      -0.40   1    -0.12
 *   9      -0.40   1    -0.72
 *   10     +0.08   1    -1.08
-*   11     -0.08   0    -0.72   0.36 V up from the edge, fitted
+*   11     -0.08   0    -0.72   0.36 V up from the edge, fitted, kicked
 *   12     +0.08   1    -1.08   0.36 V down to the edge, fitted
 *   13     +0.40   0    -0.48   0.6 V up from the edge, compared
+*   14     +0.40   0    +0.12
+*   15     +0.40   0    +0.72
+*   16     -0.08   0    +1.08
+*   17     -0.16   1    +0.60   0.48 V down from the edge, kicked
+*   18     +0.16   0    +1.08
+*   19     -0.64   1    +0.36   0.72 V down from the edge, kicked
+*   20     -0.40   1    -0.24
+*   21     -0.40   1    -0.84
+*   22     +0.344  1    -1.08
+*   23     +0.16   0    -0.60   0.48 V up from the edge, kicked
+*   24     -0.16   1    -1.08
+*   25     +0.64   0    -0.36   0.72 V up from the edge, kicked
 * The clock keeps running, so every phase ends as it does in the modulator.
 .include ../ip/inv.spice
 .include ../ip/nand2.spice
@@ -31,7 +43,7 @@
 .include ../ip/int2.spice
 
 .param tper=195.3125n tramp=1u tclock=3u nwarm=24
-.param tsave={tclock+(nwarm-1)*tper} tstop={tclock+(nwarm+14)*tper+1n}
+.param tsave={tclock+(nwarm-1)*tper} tstop={tclock+(nwarm+26)*tper+1n}
 
 * supply and bias current ramp up together
 vsupply vdd   0      pwl(0 0 {tramp} {vdd})
@@ -61,7 +73,16 @@ vinp   inps   0      pwl(0 0 {tramp} {vdd/2-0.40}
 + {tclock+(nwarm+10)*tper-tper/4} {vdd/2-0.20} {tclock+(nwarm+10)*tper-tper/4+1n} {vdd/2+0.04}
 + {tclock+(nwarm+11)*tper-tper/4} {vdd/2+0.04} {tclock+(nwarm+11)*tper-tper/4+1n} {vdd/2-0.04}
 + {tclock+(nwarm+12)*tper-tper/4} {vdd/2-0.04} {tclock+(nwarm+12)*tper-tper/4+1n} {vdd/2+0.04}
-+ {tclock+(nwarm+13)*tper-tper/4} {vdd/2+0.04} {tclock+(nwarm+13)*tper-tper/4+1n} {vdd/2+0.20})
++ {tclock+(nwarm+13)*tper-tper/4} {vdd/2+0.04} {tclock+(nwarm+13)*tper-tper/4+1n} {vdd/2+0.20}
++ {tclock+(nwarm+16)*tper-tper/4} {vdd/2+0.20} {tclock+(nwarm+16)*tper-tper/4+1n} {vdd/2-0.04}
++ {tclock+(nwarm+17)*tper-tper/4} {vdd/2-0.04} {tclock+(nwarm+17)*tper-tper/4+1n} {vdd/2-0.08}
++ {tclock+(nwarm+18)*tper-tper/4} {vdd/2-0.08} {tclock+(nwarm+18)*tper-tper/4+1n} {vdd/2+0.08}
++ {tclock+(nwarm+19)*tper-tper/4} {vdd/2+0.08} {tclock+(nwarm+19)*tper-tper/4+1n} {vdd/2-0.32}
++ {tclock+(nwarm+20)*tper-tper/4} {vdd/2-0.32} {tclock+(nwarm+20)*tper-tper/4+1n} {vdd/2-0.20}
++ {tclock+(nwarm+22)*tper-tper/4} {vdd/2-0.20} {tclock+(nwarm+22)*tper-tper/4+1n} {vdd/2+0.172}
++ {tclock+(nwarm+23)*tper-tper/4} {vdd/2+0.172} {tclock+(nwarm+23)*tper-tper/4+1n} {vdd/2+0.08}
++ {tclock+(nwarm+24)*tper-tper/4} {vdd/2+0.08} {tclock+(nwarm+24)*tper-tper/4+1n} {vdd/2-0.08}
++ {tclock+(nwarm+25)*tper-tper/4} {vdd/2-0.08} {tclock+(nwarm+25)*tper-tper/4+1n} {vdd/2+0.32})
 rinp   inps   inp    100
 vinn   inns   0      pwl(0 0 {tramp} {vdd/2+0.40}
 + {tclock+(nwarm+0)*tper-tper/4} {vdd/2+0.40} {tclock+(nwarm+0)*tper-tper/4+1n} {vdd/2+0.10}
@@ -75,7 +96,16 @@ vinn   inns   0      pwl(0 0 {tramp} {vdd/2+0.40}
 + {tclock+(nwarm+10)*tper-tper/4} {vdd/2+0.20} {tclock+(nwarm+10)*tper-tper/4+1n} {vdd/2-0.04}
 + {tclock+(nwarm+11)*tper-tper/4} {vdd/2-0.04} {tclock+(nwarm+11)*tper-tper/4+1n} {vdd/2+0.04}
 + {tclock+(nwarm+12)*tper-tper/4} {vdd/2+0.04} {tclock+(nwarm+12)*tper-tper/4+1n} {vdd/2-0.04}
-+ {tclock+(nwarm+13)*tper-tper/4} {vdd/2-0.04} {tclock+(nwarm+13)*tper-tper/4+1n} {vdd/2-0.20})
++ {tclock+(nwarm+13)*tper-tper/4} {vdd/2-0.04} {tclock+(nwarm+13)*tper-tper/4+1n} {vdd/2-0.20}
++ {tclock+(nwarm+16)*tper-tper/4} {vdd/2-0.20} {tclock+(nwarm+16)*tper-tper/4+1n} {vdd/2+0.04}
++ {tclock+(nwarm+17)*tper-tper/4} {vdd/2+0.04} {tclock+(nwarm+17)*tper-tper/4+1n} {vdd/2+0.08}
++ {tclock+(nwarm+18)*tper-tper/4} {vdd/2+0.08} {tclock+(nwarm+18)*tper-tper/4+1n} {vdd/2-0.08}
++ {tclock+(nwarm+19)*tper-tper/4} {vdd/2-0.08} {tclock+(nwarm+19)*tper-tper/4+1n} {vdd/2+0.32}
++ {tclock+(nwarm+20)*tper-tper/4} {vdd/2+0.32} {tclock+(nwarm+20)*tper-tper/4+1n} {vdd/2+0.20}
++ {tclock+(nwarm+22)*tper-tper/4} {vdd/2+0.20} {tclock+(nwarm+22)*tper-tper/4+1n} {vdd/2-0.172}
++ {tclock+(nwarm+23)*tper-tper/4} {vdd/2-0.172} {tclock+(nwarm+23)*tper-tper/4+1n} {vdd/2-0.08}
++ {tclock+(nwarm+24)*tper-tper/4} {vdd/2-0.08} {tclock+(nwarm+24)*tper-tper/4+1n} {vdd/2+0.08}
++ {tclock+(nwarm+25)*tper-tper/4} {vdd/2+0.08} {tclock+(nwarm+25)*tper-tper/4+1n} {vdd/2-0.32})
 rinn   inns   inn    100
 
 * clock: 0.2 ns edges through 50 Ohm, high through the ramp
@@ -92,7 +122,13 @@ vdbit  dsrc   0      pwl(0 0 {tramp} 0
 + {tclock+(nwarm+7)*tper-tper/4} 0     {tclock+(nwarm+7)*tper-tper/4+0.2n} {vdd}
 + {tclock+(nwarm+11)*tper-tper/4} {vdd} {tclock+(nwarm+11)*tper-tper/4+0.2n} 0
 + {tclock+(nwarm+12)*tper-tper/4} 0     {tclock+(nwarm+12)*tper-tper/4+0.2n} {vdd}
-+ {tclock+(nwarm+13)*tper-tper/4} {vdd} {tclock+(nwarm+13)*tper-tper/4+0.2n} 0)
++ {tclock+(nwarm+13)*tper-tper/4} {vdd} {tclock+(nwarm+13)*tper-tper/4+0.2n} 0
++ {tclock+(nwarm+17)*tper-tper/4} 0     {tclock+(nwarm+17)*tper-tper/4+0.2n} {vdd}
++ {tclock+(nwarm+18)*tper-tper/4} {vdd} {tclock+(nwarm+18)*tper-tper/4+0.2n} 0
++ {tclock+(nwarm+19)*tper-tper/4} 0     {tclock+(nwarm+19)*tper-tper/4+0.2n} {vdd}
++ {tclock+(nwarm+23)*tper-tper/4} {vdd} {tclock+(nwarm+23)*tper-tper/4+0.2n} 0
++ {tclock+(nwarm+24)*tper-tper/4} 0     {tclock+(nwarm+24)*tper-tper/4+0.2n} {vdd}
++ {tclock+(nwarm+25)*tper-tper/4} {vdd} {tclock+(nwarm+25)*tper-tper/4+0.2n} 0)
 rdbit  dsrc   d1     100
 xdinv  vdd 0 d1 d1b inv
 
