@@ -28,7 +28,9 @@ SEQUENCE = [(-0.20, 0), (-0.40, 1), (+0.40, 0), (+0.28, 0), (-0.32, 0), (+0.08, 
             (+0.40, 0), (+0.40, 0), (-0.08, 0), (-0.16, 1), (+0.16, 0), (-0.64, 1),
             (-0.40, 1), (-0.40, 1), (+0.344, 1), (+0.16, 0), (-0.16, 1), (+0.64, 0)]
 FITTED = (1, 2)
-FIT_CURVES = (1, 2, 5, 6, 11, 12)
+FIT_CURVES = (1, 2, 6, 12)
+KICKED = (5, 11, 17, 19, 23, 25)
+KICK_CURVES = (17, 19, 23, 25)
 COMPARED = {"down": 7, "up": 13}
 WINDOWS_NS = (10, 20, 40)
 
@@ -36,8 +38,15 @@ WINDOWS_NS = (10, 20, 40)
 KICK_SPAN = (-2e-9, 6e-9)
 SLEW_AFTER_KICK = 1.5e-9
 SLEW_END_SHARE = 0.25
+SLEW_MARGIN = 1.5
 FIT_SPAN = 60e-9
 TAU_RANGE = (0.2e-9, 100e-9)
+
+# the kick's stop and the folding nodes' recovery
+STEP = 0.05e-9
+KNEES = np.arange(0.5, 2.0, 0.005)
+WIDTHS = np.arange(0.005, 3.0, 0.005)
+RECOVERY_RANGE = (1e-3, 0.5)
 
 # int2's clip is not simulated: each output is taken to stop 0.2 V from a rail
 INT2_HEADROOM_V = 0.2
@@ -120,18 +129,21 @@ def gain_curve(vin, vout, levels=LEVELS):
     return 20 * np.log10(gain), clip
 
 
-def slewing(part):
-    """Output levels and |dv/dt| while the output slews: from 1.5 ns after the kick's peak until a
-    quarter of the step is left."""
+def slewing(part, tau):
+    """Output levels and |dv/dt| while the output slews: from 1.5 ns after the kick's peak, while
+    a quarter of the step is left and the error is well above the linear region's |dv/dt| tau."""
     time, value, start, end, step = part["time"], part["value"], part["start"], part["end"], part["step"]
     sign = math.copysign(1.0, step)
     early = (time >= KICK_SPAN[0]) & (time <= KICK_SPAN[1])
     kick_time = time[early][np.argmax(-sign * (value[early] - start))]
-    inside = (time >= kick_time + SLEW_AFTER_KICK) & (sign * (end - value) > SLEW_END_SHARE * abs(step))
-    return value[inside], np.abs(np.gradient(value, time))[inside], sign
+    slope = np.abs(np.gradient(value, time))
+    error = sign * (end - value)
+    inside = ((time >= kick_time + SLEW_AFTER_KICK) & (error > SLEW_END_SHARE * abs(step))
+              & (error > SLEW_MARGIN * slope * tau))
+    return value[inside], slope[inside], sign
 
 
-def slew_curves(parts, levels=LEVELS, least=3):
+def slew_curves(parts, tau, levels=LEVELS, least=3):
     """Slew rate against output level, rising and falling, from the slewing parts of several steps.
 
     Each level takes the median slope of the samples nearest it; levels that no step slews through
@@ -139,7 +151,7 @@ def slew_curves(parts, levels=LEVELS, least=3):
     curves = {}
     step = levels[1] - levels[0]
     for sign in (1.0, -1.0):
-        found = [slewing(part) for part in parts]
+        found = [slewing(part, tau) for part in parts]
         level = np.concatenate([values for values, _, s in found if s == sign] or [np.empty(0)])
         slope = np.concatenate([slopes for _, slopes, s in found if s == sign] or [np.empty(0)])
         nearest = np.round((level - levels[0]) / step).astype(int)
@@ -249,6 +261,95 @@ def fit_segment(part):
         raise CharacteriseError(f"the time constant's fit ends at the edge of its range ({1e9 * tau:.2f} ns)")
     return {"drop": drop, "delay": delay, "rate": rate, "level": level, "tau": tau,
             "direction": "rise" if sign > 0 else "fall"}
+
+
+# ---- the kick's stop and the folding nodes' recovery -------------------------
+
+def kick_peak(part):
+    """The output's furthest excursion against the step, early in the phase."""
+    time, value, start, step = part["time"], part["value"], part["start"], part["step"]
+    early = (time >= KICK_SPAN[0]) & (time <= KICK_SPAN[1])
+    return value[early][np.argmax(-math.copysign(1.0, step) * (value[early] - start))]
+
+
+def stopped(kick, knee, width):
+    """The kick's level as the output takes it: whole up to the knee, then toward knee + width."""
+    size = np.abs(kick)
+    beyond = size - knee
+    taken = knee + width * (1 - np.exp(-np.maximum(beyond, 0.0) / width))
+    return np.sign(kick) * np.where(beyond > 0, taken, size)
+
+
+def stop_fit(kicks, peaks):
+    """Knee and width of the stop, least squares over the kicks' peaks."""
+    kicks, peaks = np.asarray(kicks), np.asarray(peaks)
+    if np.all(np.abs(peaks) >= np.abs(kicks)):
+        raise CharacteriseError("no kick stops short of its ideal level")
+    best = None
+    for knee in KNEES[KNEES < np.abs(kicks).max()]:
+        error = ((stopped(kicks[:, None], knee, WIDTHS[None, :]) - peaks[:, None]) ** 2).sum(axis=0)
+        index = int(np.argmin(error))
+        if best is None or error[index] < best[0]:
+            best = (error[index], knee, WIDTHS[index])
+    return float(best[1]), float(best[2])
+
+
+def recovery_share(cut, recovery):
+    return 1 - math.exp(-cut / recovery) if cut > 0 else 0.0
+
+
+def settle_kicked(times, part, drop, delay, tau, free, kicked, knee, width, recovery, levels=LEVELS):
+    """The model's integrating phase (sdm_integrator.sv) toward the transistors' end value, at the given times."""
+    start, final = part["start"], part["end"]
+    grid = np.arange(0.0, max(times) + 2 * STEP, STEP)
+    values = np.full_like(grid, start)
+    kick = start - drop * (final - start)
+    level = float(stopped(kick, knee, width))
+    share = recovery_share(abs(kick) - abs(level), recovery)
+    decay = math.exp(-STEP / tau)
+    started = False
+    for index, moment in enumerate(grid):
+        if moment < delay:
+            continue
+        if started:
+            error = final - level
+            curves = (free[0], kicked[0]) if error > 0 else (free[1], kicked[1])
+            rate = (1 - share) * np.interp(level, levels, curves[0]) + share * np.interp(level, levels, curves[1])
+            linear = rate * tau
+            if abs(error) <= linear:
+                level = final - error * decay
+            else:
+                slewing = (abs(error) - linear) / rate
+                if slewing >= STEP:
+                    level += math.copysign(rate * STEP, error)
+                else:
+                    level = final - math.copysign(linear * math.exp(-(STEP - slewing) / tau), error)
+        started = True
+        values[index] = level
+    return np.interp(times, grid, values)
+
+
+def recovery_fit(parts, drop, delay, tau, free, kicked, knee, width):
+    """The cut of the kick (V) over which the kicked slew rates take over, least squares over the
+    parts' first 60 ns."""
+
+    def residual(logarithm):
+        total = 0.0
+        for part in parts:
+            inside = (part["time"] >= 0) & (part["time"] <= FIT_SPAN)
+            model = settle_kicked(part["time"][inside], part, drop, delay, tau, free, kicked, knee, width,
+                                  math.exp(logarithm))
+            total += float(np.mean((model - part["value"][inside]) ** 2))
+        return total
+
+    low, high = map(math.log, RECOVERY_RANGE)
+    for _ in range(30):
+        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if residual(first) < residual(second):
+            high = second
+        else:
+            low = first
+    return math.exp((low + high) / 2)
 
 
 # ---- noise -------------------------------------------------------------------
@@ -361,16 +462,25 @@ def characterise(header, netlist, folder, vdd, temp):
 
     # int1: gain, clip and settling
     fitted = mean_fit([fit_segment(first[index]) for index in FITTED])
-    rise, fall = slew_curves([first[index] for index in FIT_CURVES])
+    rise, fall = slew_curves([first[index] for index in FIT_CURVES], fitted["tau"])
+    kick_rise, kick_fall = slew_curves([first[index] for index in KICK_CURVES], fitted["tau"])
+    kicked = [first[index] for index in KICKED]
+    knee, width = stop_fit([part["start"] - fitted["drop"] * part["step"] for part in kicked],
+                           [kick_peak(part) for part in kicked])
+    recovery = recovery_fit(kicked, fitted["drop"], fitted["delay"], fitted["tau"], (rise, fall),
+                            (kick_rise, kick_fall), knee, width)
     a = 0.5
     params.update({"int1_cs": 1.5e-12, "int1_ci": 3e-12,
                    "int1_cp": 3e-12 * blocks["cp_over_ci"],
                    "int1_drop": fitted["drop"], "int1_delay": fitted["delay"], "int1_tau": fitted["tau"],
-                   "int1_window": float(np.mean([part["window"] for part in first])), "int1_clip": clip})
+                   "int1_window": float(np.mean([part["window"] for part in first])), "int1_clip": clip,
+                   "int1_stop_knee": knee, "int1_stop_width": width, "int1_recovery": recovery})
     for index in range(len(LEVELS)):
         params[f"int1_gain_db_{index}"] = gain_db[index]
         params[f"int1_sr_rise_{index}"] = rise[index]
         params[f"int1_sr_fall_{index}"] = fall[index]
+        params[f"int1_sr_kick_rise_{index}"] = kick_rise[index]
+        params[f"int1_sr_kick_fall_{index}"] = kick_fall[index]
 
     # int2: its largest steps of each sign in the same run, ota2's gain at balance
     largest = [max((part for part in second if math.copysign(1, part["step"]) == sign),
@@ -382,10 +492,14 @@ def characterise(header, netlist, folder, vdd, temp):
                    "int2_cp": 1e-12 * max(0.0, (1 / fitted2["drop"] - a) / (1 + a)),
                    "int2_drop": fitted2["drop"], "int2_delay": fitted2["delay"], "int2_tau": fitted2["tau"],
                    "int2_window": params["int1_window"], "int2_clip": 2 * (vdd / 2 - INT2_HEADROOM_V)})
+    # int2's kick stops at its clip, and slews alike after it
+    params.update({"int2_stop_knee": params["int2_clip"], "int2_stop_width": 0.0, "int2_recovery": 0.0})
     for index in range(len(LEVELS)):
         params[f"int2_gain_db_{index}"] = ota2_gain_db
-        params[f"int2_sr_rise_{index}"] = rate2["rise"]
-        params[f"int2_sr_fall_{index}"] = rate2["fall"]
+        for name in ("sr_rise", "sr_kick_rise"):
+            params[f"int2_{name}_{index}"] = rate2["rise"]
+        for name in ("sr_fall", "sr_kick_fall"):
+            params[f"int2_{name}_{index}"] = rate2["fall"]
 
     # ota1's noise, estimate from .noise, and the comparator
     params.update({"ota_thermal_v2hz": thermal, "ota_flicker_v2": flicker})
@@ -401,6 +515,8 @@ def characterise(header, netlist, folder, vdd, temp):
     figures = {"int1_start_v": first[0]["start"], "ota1_gain_mid_db": float(np.interp(0.0, LEVELS, gain_db)), "int1_clip_v": clip,
                "int1_cp_pf": 1e12 * params["int1_cp"], "int1_tau_ns": 1e9 * fitted["tau"], "int1_drop": fitted["drop"],
                "int1_delay_ns": 1e9 * fitted["delay"], "int1_sr_mid_v_per_us": 1e-6 * float(np.interp(0.0, LEVELS, fall)),
+               "int1_stop_knee_v": knee, "int1_stop_width_v": width, "int1_recovery_mv": 1e3 * recovery,
+               "int1_sr_kick_1v_v_per_us": 1e-6 * float(np.interp(1.0, LEVELS, kick_fall)),
                "int2_tau_ns": 1e9 * fitted2["tau"], "ota2_gain_db": ota2_gain_db,
                "ota_thermal_nv_rthz": 1e9 * math.sqrt(thermal), "ota_flicker_uv_band": 1e6 * math.sqrt(flicker * math.log(BAND_HIGH / BAND_LOW)),
                "comp_delay_1mv_ns": 1e9 * delay_1mv, "comp_tau_ps": 1e12 * regeneration}

@@ -6,7 +6,9 @@
 // the falling edge starts P2, which moves x from x0 toward its final value
 // and stops at the end of the window. x is the value at the end of the
 // window, available from the start of P2. STAGE picks int1's or int2's
-// figures.
+// figures. A kick toward a rail stops short of it; what it would have
+// moved further went into the OTA's folding nodes, which recover while the
+// output slews back: one state, the share of the kicked slew rates.
 
 `timescale 1ns / 1ps
 
@@ -26,15 +28,20 @@ module sdm_integrator #(
   localparam int  GAIN       = 0;
   localparam int  RISE       = 1;
   localparam int  FALL       = 2;
+  localparam int  KICK_RISE  = 3;
+  localparam int  KICK_FALL  = 4;
 
   real sample;
+  real recovering;
 
   // ---- curves against output level ---------------------------------------
   function automatic real point(int curve, int level);
     case (curve)
-      GAIN:    return gain_db[STAGE][level];
-      RISE:    return sr_rise[STAGE][level];
-      default: return sr_fall[STAGE][level];
+      GAIN:      return gain_db[STAGE][level];
+      RISE:      return sr_rise[STAGE][level];
+      FALL:      return sr_fall[STAGE][level];
+      KICK_RISE: return sr_kick_rise[STAGE][level];
+      default:   return sr_kick_fall[STAGE][level];
     endcase
   endfunction
 
@@ -82,29 +89,56 @@ module sdm_integrator #(
     return limit(value);
   endfunction
 
+  // ---- the kick's stop and the folding nodes ------------------------------
+  // Up to the knee the output takes the whole kick; beyond it the output
+  // nears its rail and approaches knee + width, the rest going into the
+  // folding nodes. A width of zero stops the kick at the knee.
+  function automatic real stopped(real level);
+    real size   = (level > 0.0) ? level : -level;
+    real beyond = size - stop_knee[STAGE];
+    if (beyond <= 0.0) return level;
+    if (stop_width[STAGE] <= 0.0) size = stop_knee[STAGE];
+    else size = stop_knee[STAGE] + stop_width[STAGE] * (1.0 - $exp(-beyond / stop_width[STAGE]));
+    return (level > 0.0) ? size : -size;
+  endfunction
+
+  // share of the kicked slew rates, from the kick cut off at the stop
+  function automatic real recovery_share(real cut);
+    if (cut <= 0.0) return 0.0;
+    if (recovery[STAGE] <= 0.0) return 1.0;
+    return 1.0 - $exp(-cut / recovery[STAGE]);
+  endfunction
+
+  function automatic real slew_rate(real level, real direction);
+    if (direction > 0.0)
+      return (1.0 - recovering) * curve_at(RISE, level) + recovering * curve_at(KICK_RISE, level);
+    return (1.0 - recovering) * curve_at(FALL, level) + recovering * curve_at(KICK_FALL, level);
+  endfunction
+
   // ---- one time step of the settling waveform ----------------------------
   // Linear while |xf - v|/tau is within the slew rate at v, (1) and (3);
   // slewing at SR(v) otherwise, (2). A step that crosses from slewing into
   // the linear region is split at the crossing, where |xf - v| = SR tau.
   function automatic real advance(real level, real target, real span, real decay);
     real error     = target - level;
-    real rate      = (error > 0.0) ? curve_at(RISE, level) : curve_at(FALL, level);
+    real rate      = slew_rate(level, error);
     real linear    = rate * tau[STAGE];
     real direction = (error > 0.0) ? 1.0 : -1.0;
     real slewing;
 
     if (direction * error <= linear)
-      return limit(target - error * decay);
+      return target - error * decay;
     slewing = (direction * error - linear) / rate;
     if (slewing >= span)
-      return limit(level + direction * rate * span);
-    return limit(target - direction * linear * $exp(-(span - slewing) / tau[STAGE]));
+      return level + direction * rate * span;
+    return target - direction * linear * $exp(-(span - slewing) / tau[STAGE]);
   endfunction
 
   // ---- the integrating phase ---------------------------------------------
   function automatic real integrate(real start, real input_sample, real feedback, real span);
     real a      = cs[STAGE] / ci[STAGE];
     real target = final_value(start, a * (input_sample - feedback));
+    real kick;
     real level;
     real settling;
     real rest;
@@ -114,8 +148,10 @@ module sdm_integrator #(
     // held until the transfer starts
     if (span < delay[STAGE]) return start;
 
-    // redistribution kick the wrong way, Vdrop of (1) and (2)
-    level = limit(start - drop[STAGE] * (target - start));
+    // redistribution kick the wrong way, Vdrop of (1) and (2), and its stop
+    kick       = start - drop[STAGE] * (target - start);
+    level      = stopped(kick);
+    recovering = recovery_share((kick > 0.0) ? kick - level : level - kick);
 
     settling = span - delay[STAGE];
     steps    = $rtoi(settling / STEP);

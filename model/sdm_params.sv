@@ -22,17 +22,22 @@ package sdm_params;
   real temp_k;
 
   // ---- integrators ---------------------------------------------------------
-  real cs      [1:2];
-  real ci      [1:2];
-  real cp      [1:2];
-  real drop    [1:2];
-  real delay   [1:2];
-  real tau     [1:2];
-  real window  [1:2];
-  real clip    [1:2];
-  real gain_db [1:2][0:LEVELS-1];  // secant gain x/e(x)
-  real sr_rise [1:2][0:LEVELS-1];
-  real sr_fall [1:2][0:LEVELS-1];
+  real cs           [1:2];
+  real ci           [1:2];
+  real cp           [1:2];
+  real drop         [1:2];
+  real delay        [1:2];
+  real tau          [1:2];
+  real window       [1:2];
+  real clip         [1:2];
+  real stop_knee    [1:2];
+  real stop_width   [1:2];
+  real recovery     [1:2];
+  real gain_db      [1:2][0:LEVELS-1];  // secant gain x/e(x)
+  real sr_rise      [1:2][0:LEVELS-1];
+  real sr_fall      [1:2][0:LEVELS-1];
+  real sr_kick_rise [1:2][0:LEVELS-1];  // after a kick into the stop
+  real sr_kick_fall [1:2][0:LEVELS-1];
 
   // ---- first OTA's input-referred noise ------------------------------------
   real ota_thermal_v2hz;
@@ -189,18 +194,23 @@ package sdm_params;
 
     for (int stage = 1; stage <= 2; stage++) begin
       string prefix = $sformatf("int%0d_", stage);
-      cs[stage]     = take({prefix, "cs"});
-      ci[stage]     = take({prefix, "ci"});
-      cp[stage]     = take({prefix, "cp"});
-      drop[stage]   = take({prefix, "drop"});
-      delay[stage]  = take({prefix, "delay"});
-      tau[stage]    = take({prefix, "tau"});
-      window[stage] = take({prefix, "window"});
-      clip[stage]   = take({prefix, "clip"});
+      cs[stage]         = take({prefix, "cs"});
+      ci[stage]         = take({prefix, "ci"});
+      cp[stage]         = take({prefix, "cp"});
+      drop[stage]       = take({prefix, "drop"});
+      delay[stage]      = take({prefix, "delay"});
+      tau[stage]        = take({prefix, "tau"});
+      window[stage]     = take({prefix, "window"});
+      clip[stage]       = take({prefix, "clip"});
+      stop_knee[stage]  = take({prefix, "stop_knee"});
+      stop_width[stage] = take({prefix, "stop_width"});
+      recovery[stage]   = take({prefix, "recovery"});
       for (int level = 0; level < LEVELS; level++) begin
-        gain_db[stage][level] = take({prefix, $sformatf("gain_db_%0d", level)});
-        sr_rise[stage][level] = take({prefix, $sformatf("sr_rise_%0d", level)});
-        sr_fall[stage][level] = take({prefix, $sformatf("sr_fall_%0d", level)});
+        gain_db[stage][level]      = take({prefix, $sformatf("gain_db_%0d", level)});
+        sr_rise[stage][level]      = take({prefix, $sformatf("sr_rise_%0d", level)});
+        sr_fall[stage][level]      = take({prefix, $sformatf("sr_fall_%0d", level)});
+        sr_kick_rise[stage][level] = take({prefix, $sformatf("sr_kick_rise_%0d", level)});
+        sr_kick_fall[stage][level] = take({prefix, $sformatf("sr_kick_fall_%0d", level)});
       end
     end
 

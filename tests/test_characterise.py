@@ -108,11 +108,42 @@ def test_slew_curves_keep_rise_and_fall_apart():
     rising = synthetic_part(-0.3, 0.3, 0.8, 1e-9, 4e-9, 30e6)
     falling = synthetic_part(0.3, -0.3, 0.8, 1e-9, 4e-9, 60e6)
     for parts in ([rising, falling], [falling, rising]):
-        rise, fall = ch.slew_curves(parts)
+        rise, fall = ch.slew_curves(parts, 4e-9)
         centre = np.flatnonzero(np.abs(ch.LEVELS) < 1e-9)[0]
         assert rise[centre] == pytest.approx(30e6, rel=0.03)
         assert fall[centre] == pytest.approx(60e6, rel=0.03)
         assert rise[0] == rise[1] and fall[-1] == fall[-2]
+
+
+def test_stop_fit_recovers_a_known_stop():
+    kicks = np.array([1.2, 1.4, 1.6, 1.8, -1.3, -1.7])
+    peaks = ch.stopped(kicks, 1.1, 0.5)
+    knee, width = ch.stop_fit(kicks, peaks)
+    assert knee == pytest.approx(1.1, abs=0.006)
+    assert width == pytest.approx(0.5, abs=0.01)
+    # the stop leaves the kick whole up to the knee, and passes knee + width nowhere
+    assert ch.stopped(1.05, 1.1, 0.5) == 1.05
+    assert np.all(np.abs(ch.stopped(np.linspace(-5, 5, 11), 1.1, 0.5)) < 1.6)
+
+
+def test_stop_fit_needs_a_stopped_kick():
+    with pytest.raises(ch.CharacteriseError):
+        ch.stop_fit([1.2, -1.4], [1.2, -1.4])
+
+
+def test_recovery_fit_recovers_a_known_share():
+    levels = ch.LEVELS
+    free, kicked = (np.full(len(levels), 50e6),) * 2, (np.full(len(levels), 25e6),) * 2
+    parts = []
+    for start, step in [(1.07, -0.36), (1.07, -0.48), (-1.07, 0.72)]:
+        time = np.arange(-2e-9, 95e-9, 0.1e-9)
+        part = {"start": start, "end": start + step, "step": step, "time": time}
+        inside = np.maximum(time, 0)
+        part["value"] = np.where(time < 0, start, ch.settle_kicked(inside, part, 1.0, 1e-9, 4e-9, free, kicked,
+                                                                   1.1, 0.5, 0.04))
+        parts.append(part)
+    found = ch.recovery_fit(parts, 1.0, 1e-9, 4e-9, free, kicked, 1.1, 0.5)
+    assert found == pytest.approx(0.04, rel=0.05)
 
 
 def test_phases_from_clock_edges():

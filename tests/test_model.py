@@ -106,8 +106,9 @@ STEP = 0.6
 
 def settling_params(ideal, rise=SLEW, fall=SLEW, tau=TAU, drop=DROP, delay=0.0):
     ideal.update(int1_cp=0.6e-12, int1_tau=tau, int1_drop=drop, int1_delay=delay)
-    curve(ideal, 1, "sr_rise", rise)
-    curve(ideal, 1, "sr_fall", fall)
+    for name, rate in (("rise", rise), ("fall", fall)):
+        curve(ideal, 1, f"sr_{name}", rate)
+        curve(ideal, 1, f"sr_kick_{name}", rate)
     return ideal
 
 
@@ -160,14 +161,42 @@ def test_transfer_delay(ideal, folder):
     assert found["late"] == pytest.approx(model_of(20e-9, -1), abs=1e-4)
 
 
-def test_clip_holds_the_kick_and_the_final_value(ideal, folder):
+def test_hard_stop_holds_the_kick_and_clip_the_final_value(ideal, folder):
     settling_params(ideal)
-    ideal.update(int1_clip=0.5)
+    ideal.update(int1_clip=0.5, int1_stop_knee=0.5)
     sequences = [one_step("kick", 1e-9, 1), one_step("whole", 92e-9, 1)]
     found = sim.int1(ideal, sequences, folder=folder)
     assert found["kick"] == pytest.approx(-0.5 + SLEW * 1e-9, abs=1e-9)
     assert found["whole"] == pytest.approx(0.5, abs=1e-6)
     assert found["whole"] <= 0.5
+
+
+@pytest.mark.parametrize("simulator", sim.SIMULATORS)
+def test_kick_stop_and_recovery_follow_their_equations(ideal, folder, simulator):
+    # the kick of 0.75 V passes the 0.4 V knee: it stops at 0.4 + 0.3 (1 - exp(-0.35/0.3)) and
+    # leaves 1 - exp(-cut/0.05) of the kicked rate, 20 V/us against the free 50 V/us
+    knee, width, recovery, kicked = 0.4, 0.3, 0.05, 2e7
+    settling_params(ideal)
+    ideal.update(int1_stop_knee=knee, int1_stop_width=width, int1_recovery=recovery)
+    curve(ideal, 1, "sr_kick_rise", kicked)
+    curve(ideal, 1, "sr_kick_fall", kicked)
+    windows = [1e-9, 10e-9, 20e-9, 40e-9]
+    sequences = [one_step(f"{name}_{i}", window, sign)
+                 for i, window in enumerate(windows) for name, sign in [("up", 1), ("down", -1)]]
+    found = sim.int1(ideal, sequences, simulator, folder)
+
+    stop = knee + width * (1 - math.exp(-(DROP * STEP - knee) / width))
+    share = 1 - math.exp(-(DROP * STEP - stop) / recovery)
+    assert found["up_0"] == pytest.approx(-stop + ((1 - share) * SLEW + share * kicked) * 1e-9, abs=1e-6)
+    rates = np.full(LEVELS, SLEW), np.full(LEVELS, kicked)
+    for i, window in enumerate(windows):
+        for name, sign in [("up", 1), ("down", -1)]:
+            part = {"start": 0.0, "end": sign * STEP}
+            expected = characterise.settle_kicked([window], part, DROP, 0.0, TAU, (rates[0], rates[0]),
+                                                  (rates[1], rates[1]), knee, width, recovery)[0]
+            assert found[f"{name}_{i}"] == pytest.approx(expected, abs=2e-3)
+    # without the stop the same step is 0.1 V further on at 10 ns
+    assert abs(model_of(10e-9, 1) - found["up_1"]) > 0.1
 
 
 # ---- finite gain --------------------------------------------------------------
@@ -370,7 +399,7 @@ def test_broken_params_file_stops_the_simulation(ideal, folder, simulator, case)
 
 
 def test_ideal_params_file_is_complete(ideal, folder):
-    assert len(ideal) == 6 + 2 * (8 + 3 * LEVELS) + 2 + 5
+    assert len(ideal) == 6 + 2 * (11 + 5 * LEVELS) + 2 + 5
     found = sim.int1(sim.IDEAL, [one_step("step", 92e-9, 1)], folder=folder)
     assert found["step"] == pytest.approx(0.6, abs=1e-9)
 
