@@ -12,15 +12,53 @@ from model import bench, characterise as ch
 
 # ---- gain against output -----------------------------------------------------
 
-def test_gain_curve_of_a_tanh_transfer():
-    # vout = 1.5 tanh(vin / 1.5 mV): slope 1000 at balance, known at every level
-    vin = np.linspace(-10e-3, 10e-3, 2001)
-    vout = 1.5 * np.tanh(vin / 1.5e-3)
-    gain_db, clip = ch.gain_curve(vin, vout)
-    expected = 20 * np.log10(1000 * (1 - (ch.LEVELS / 1.5) ** 2).clip(1e-9))
-    middle = np.abs(ch.LEVELS) <= 1.2
-    assert np.allclose(gain_db[middle], expected[middle], atol=0.1)
-    assert clip == pytest.approx(1.5, abs=1e-3)
+# tests/cases/model/tanh_transfer: ota1_dc's four sweeps of vout = 1.3 tanh((vin - 0.1 mV) / 0.65 mV),
+# slope 2000 at balance; the summing node sits at e(x) = 0.65 mV atanh(x / 1.3) from balance
+TANH = Path(__file__).parent / "cases" / "model" / "tanh_transfer"
+TANH_V0, TANH_LIMIT = 0.65e-3, 1.3
+
+
+def test_secant_gain_of_a_tanh_transfer():
+    gain_db, clip = ch.transfer_curve(TANH)
+    inside = np.abs(ch.LEVELS) <= 1.2
+    levels = ch.LEVELS[inside]
+    node = levels / 10 ** (gain_db[inside] / 20)
+    expected = TANH_V0 * np.arctanh(levels / TANH_LIMIT)
+    assert np.allclose(node, expected, rtol=1e-3, atol=1e-8)
+    assert gain_db[np.flatnonzero(ch.LEVELS == 0)[0]] == pytest.approx(20 * math.log10(2000), abs=0.01)
+    assert clip == pytest.approx(1.3, abs=1e-3)
+    # the slope's x/A puts the node 1.85 times as far at 1.0 V
+    slope_node = 1.0 * TANH_V0 / (TANH_LIMIT * (1 - (1.0 / TANH_LIMIT) ** 2))
+    assert slope_node / (TANH_V0 * np.arctanh(1.0 / TANH_LIMIT)) > 1.8
+    # beyond the sweep, the end's secant
+    assert gain_db[0] == gain_db[1] and gain_db[-1] == gain_db[-2]
+
+
+def copy_tanh(folder):
+    for table in TANH.iterdir():
+        (folder / table.name).write_text(table.read_text())
+    return folder
+
+
+def test_transfer_curve_refuses_a_missing_table(tmp_path):
+    (copy_tanh(tmp_path) / "transfer_pos_far.txt").unlink()
+    with pytest.raises(ch.CharacteriseError, match="transfer_pos_far"):
+        ch.transfer_curve(tmp_path)
+
+
+def test_transfer_curve_refuses_a_garbled_table(tmp_path):
+    path = copy_tanh(tmp_path) / "transfer_neg.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e-0", "x-0", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ch.CharacteriseError, match="not a number"):
+        ch.transfer_curve(tmp_path)
+
+
+def test_gain_curve_needs_balance():
+    vin = np.linspace(0.5e-3, 2e-3, 61)
+    with pytest.raises(ch.CharacteriseError, match="balance"):
+        ch.gain_curve(vin, 1.3 * np.tanh(vin / 0.65e-3))
 
 
 def test_gain_curve_refuses_a_falling_transfer():
@@ -70,11 +108,42 @@ def test_slew_curves_keep_rise_and_fall_apart():
     rising = synthetic_part(-0.3, 0.3, 0.8, 1e-9, 4e-9, 30e6)
     falling = synthetic_part(0.3, -0.3, 0.8, 1e-9, 4e-9, 60e6)
     for parts in ([rising, falling], [falling, rising]):
-        rise, fall = ch.slew_curves(parts)
+        rise, fall = ch.slew_curves(parts, 4e-9)
         centre = np.flatnonzero(np.abs(ch.LEVELS) < 1e-9)[0]
         assert rise[centre] == pytest.approx(30e6, rel=0.03)
         assert fall[centre] == pytest.approx(60e6, rel=0.03)
         assert rise[0] == rise[1] and fall[-1] == fall[-2]
+
+
+def test_stop_fit_recovers_a_known_stop():
+    kicks = np.array([1.2, 1.4, 1.6, 1.8, -1.3, -1.7])
+    peaks = ch.stopped(kicks, 1.1, 0.5)
+    knee, width = ch.stop_fit(kicks, peaks)
+    assert knee == pytest.approx(1.1, abs=0.006)
+    assert width == pytest.approx(0.5, abs=0.01)
+    # the stop leaves the kick whole up to the knee, and passes knee + width nowhere
+    assert ch.stopped(1.05, 1.1, 0.5) == 1.05
+    assert np.all(np.abs(ch.stopped(np.linspace(-5, 5, 11), 1.1, 0.5)) < 1.6)
+
+
+def test_stop_fit_needs_a_stopped_kick():
+    with pytest.raises(ch.CharacteriseError):
+        ch.stop_fit([1.2, -1.4], [1.2, -1.4])
+
+
+def test_recovery_fit_recovers_a_known_share():
+    levels = ch.LEVELS
+    free, kicked = (np.full(len(levels), 50e6),) * 2, (np.full(len(levels), 25e6),) * 2
+    parts = []
+    for start, step in [(1.07, -0.36), (1.07, -0.48), (-1.07, 0.72)]:
+        time = np.arange(-2e-9, 95e-9, 0.1e-9)
+        part = {"start": start, "end": start + step, "step": step, "time": time}
+        inside = np.maximum(time, 0)
+        part["value"] = np.where(time < 0, start, ch.settle_kicked(inside, part, 1.0, 1e-9, 4e-9, free, kicked,
+                                                                   1.1, 0.5, 0.04))
+        parts.append(part)
+    found = ch.recovery_fit(parts, 1.0, 1e-9, 4e-9, free, kicked, 1.1, 0.5)
+    assert found == pytest.approx(0.04, rel=0.05)
 
 
 def test_phases_from_clock_edges():
@@ -94,6 +163,18 @@ def test_phases_from_clock_edges():
     assert rise - p1_fall == pytest.approx(2e-9, abs=0.2e-9)
     assert p1_fall - p1_rise == pytest.approx(period / 2 - 2e-9, abs=0.2e-9)
     assert p2d_rise - rise == pytest.approx(1e-9, abs=0.2e-9)
+
+
+# ---- summing node -------------------------------------------------------------
+
+def test_summing_node_of_known_capacitors(tmp_path):
+    # linear stand-ins: Cp/Ci = (0.5 pF + 2 x 0.1 pF) / 3 pF, whatever the leak and ota1's gain
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n.param vref=0.8\n")
+    cells = Path(__file__).parent / "cases" / "model" / "int1_node_cells.spice"
+    assert ch.summing_node(header, cells, tmp_path) == pytest.approx(0.7 / 3, rel=1e-3)
+    output = (tmp_path / "int1_node.log").read_text()
+    assert ch.printed(output, "cs_over_ci") == pytest.approx(0.5, rel=1e-3)
 
 
 # ---- decks and printed figures ---------------------------------------------

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import loop, sim, sndr
+from model import characterise, loop, sim, sndr
 from sizing import settling
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -106,8 +106,9 @@ STEP = 0.6
 
 def settling_params(ideal, rise=SLEW, fall=SLEW, tau=TAU, drop=DROP, delay=0.0):
     ideal.update(int1_cp=0.6e-12, int1_tau=tau, int1_drop=drop, int1_delay=delay)
-    curve(ideal, 1, "sr_rise", rise)
-    curve(ideal, 1, "sr_fall", fall)
+    for name, rate in (("rise", rise), ("fall", fall)):
+        curve(ideal, 1, f"sr_{name}", rate)
+        curve(ideal, 1, f"sr_kick_{name}", rate)
     return ideal
 
 
@@ -160,14 +161,42 @@ def test_transfer_delay(ideal, folder):
     assert found["late"] == pytest.approx(model_of(20e-9, -1), abs=1e-4)
 
 
-def test_clip_holds_the_kick_and_the_final_value(ideal, folder):
+def test_hard_stop_holds_the_kick_and_clip_the_final_value(ideal, folder):
     settling_params(ideal)
-    ideal.update(int1_clip=0.5)
+    ideal.update(int1_clip=0.5, int1_stop_knee=0.5)
     sequences = [one_step("kick", 1e-9, 1), one_step("whole", 92e-9, 1)]
     found = sim.int1(ideal, sequences, folder=folder)
     assert found["kick"] == pytest.approx(-0.5 + SLEW * 1e-9, abs=1e-9)
     assert found["whole"] == pytest.approx(0.5, abs=1e-6)
     assert found["whole"] <= 0.5
+
+
+@pytest.mark.parametrize("simulator", sim.SIMULATORS)
+def test_kick_stop_and_recovery_follow_their_equations(ideal, folder, simulator):
+    # the kick of 0.75 V passes the 0.4 V knee: it stops at 0.4 + 0.3 (1 - exp(-0.35/0.3)) and
+    # leaves 1 - exp(-cut/0.05) of the kicked rate, 20 V/us against the free 50 V/us
+    knee, width, recovery, kicked = 0.4, 0.3, 0.05, 2e7
+    settling_params(ideal)
+    ideal.update(int1_stop_knee=knee, int1_stop_width=width, int1_recovery=recovery)
+    curve(ideal, 1, "sr_kick_rise", kicked)
+    curve(ideal, 1, "sr_kick_fall", kicked)
+    windows = [1e-9, 10e-9, 20e-9, 40e-9]
+    sequences = [one_step(f"{name}_{i}", window, sign)
+                 for i, window in enumerate(windows) for name, sign in [("up", 1), ("down", -1)]]
+    found = sim.int1(ideal, sequences, simulator, folder)
+
+    stop = knee + width * (1 - math.exp(-(DROP * STEP - knee) / width))
+    share = 1 - math.exp(-(DROP * STEP - stop) / recovery)
+    assert found["up_0"] == pytest.approx(-stop + ((1 - share) * SLEW + share * kicked) * 1e-9, abs=1e-6)
+    rates = np.full(LEVELS, SLEW), np.full(LEVELS, kicked)
+    for i, window in enumerate(windows):
+        for name, sign in [("up", 1), ("down", -1)]:
+            part = {"start": 0.0, "end": sign * STEP}
+            expected = characterise.settle_kicked([window], part, DROP, 0.0, TAU, (rates[0], rates[0]),
+                                                  (rates[1], rates[1]), knee, width, recovery)[0]
+            assert found[f"{name}_{i}"] == pytest.approx(expected, abs=2e-3)
+    # without the stop the same step is 0.1 V further on at 10 ns
+    assert abs(model_of(10e-9, 1) - found["up_1"]) > 0.1
 
 
 # ---- finite gain --------------------------------------------------------------
@@ -217,6 +246,51 @@ def test_gain_read_at_the_output_level(ideal, folder):
     assert found["down"] == pytest.approx(final_value(0.0, -0.6, a, r, gain), abs=1e-6)
     # read at the start instead of the output, the same step lands a millivolt away
     assert abs(0.6 / (1 + (1 + a + r) / gain(0.0)) - first) > 1e-3
+
+
+def tanh_node(level):
+    """Summing node of tests/cases/model/tanh_transfer: vout = 1.3 tanh(vin / 0.65 mV), offset aside."""
+    return 0.65e-3 * np.arctanh(level / 1.3)
+
+
+def root(held, k, node):
+    """xf + k node(xf) = held, by bisection inside the transfer's swing."""
+    low, high = -1.2999, 1.2999
+    for _ in range(200):
+        middle = (low + high) / 2
+        if middle + k * node(middle) < held:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("simulator", sim.SIMULATORS)
+def test_summing_node_of_a_tanh_transfer(ideal, folder, simulator):
+    a, r = 0.5, 0.1
+    gain_db, clip = characterise.transfer_curve(CASES / "tanh_transfer")
+    ideal.update(int1_cp=0.3e-12, int1_clip=clip)
+    for k in range(LEVELS):
+        ideal[f"int1_gain_db_{k}"] = gain_db[k]
+    # 0.575 V steps to 1.15 V, mid-way between levels; then held at zero input
+    cycles = {"up": [(0.35, 0)] * 2, "down": [(-0.35, 1)] * 2, "held": [(0.35, 0)] * 2 + [(0.8, 1)] * 3}
+    found = sim.int1(ideal, [(name, 92e-9, steps) for name, steps in cycles.items()], simulator, folder)
+
+    def expected(steps, node):
+        level = 0.0
+        for u, bit in steps:
+            level = root(level + (1 + r) * node(level) + a * (u - (0.8 if bit else -0.8)), 1 + a + r, node)
+        return level
+
+    for name, steps in cycles.items():
+        assert found[name] == pytest.approx(expected(steps, tanh_node), abs=5e-5)
+    assert found["down"] == pytest.approx(-found["up"], abs=1e-6)
+    assert found["up"] < 1.15 - 1e-3
+    # the slope's x/A, or the node on the other side, lands over 1 mV away
+    slope_node = lambda level: level * 0.65e-3 / (1.3 * (1 - (level / 1.3) ** 2))
+    flipped_node = lambda level: -tanh_node(level)
+    for wrong in (slope_node, flipped_node):
+        assert abs(expected(cycles["up"], wrong) - found["up"]) > 1e-3
 
 
 def test_int1_step_sequences_agree_between_simulators(folder):
@@ -325,7 +399,7 @@ def test_broken_params_file_stops_the_simulation(ideal, folder, simulator, case)
 
 
 def test_ideal_params_file_is_complete(ideal, folder):
-    assert len(ideal) == 6 + 2 * (8 + 3 * LEVELS) + 2 + 5
+    assert len(ideal) == 6 + 2 * (11 + 5 * LEVELS) + 2 + 5
     found = sim.int1(sim.IDEAL, [one_step("step", 92e-9, 1)], folder=folder)
     assert found["step"] == pytest.approx(0.6, abs=1e-9)
 
