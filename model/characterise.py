@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import noise, roles, transfer, waves
+from measure import noise, roles, transfer, trip, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -50,11 +50,8 @@ RECOVERY_RANGE = (1e-3, 0.5)
 
 # int2's clip is not simulated: each output is taken to stop 0.2 V from a rail
 INT2_HEADROOM_V = 0.2
-# The comparator bench resolves +/-1 mV after a decision of the other sign, so
-# its threshold after either decision lies within +/-1 mV. The model takes the
-# widest pair that allows: thresholds at 0 and +1 mV.
-COMP_OFFSET_V = 0.5e-3
-COMP_HYSTERESIS_V = 1e-3
+# comparator thresholds under mismatch: comp_trip.sp at fixed seeds
+COMP_SEEDS = (1, 2, 3, 4, 5)
 
 
 class CharacteriseError(RuntimeError):
@@ -383,6 +380,40 @@ def comparator(header, netlist, folder):
     return times[1], tau
 
 
+def mismatched(text, seed):
+    """A composed deck with the kit's mismatch on, at one seed."""
+    text, count = re.subn(r"MC_MM_SWITCH=0\b", "MC_MM_SWITCH=1", text)
+    if count != 1:
+        raise CharacteriseError(f"MC_MM_SWITCH=0 found {count} times in the header, once needed")
+    text, count = re.subn(r"(?m)^\.option seed=.*$", f".option seed={seed}", text)
+    if count > 1:
+        raise CharacteriseError(f".option seed found {count} times in the header")
+    if not count:
+        text = text.replace("\n", f"\n.option seed={seed}\n", 1)
+    return text
+
+
+def comparator_thresholds(header, netlist, folder, seeds=COMP_SEEDS):
+    """(rising, falling) thresholds of the comparator at each mismatch seed, from comp_trip.sp."""
+    found = {}
+    for seed in seeds:
+        simulate(f"comp_trip_{seed}", mismatched(compose("comp_trip.sp", header, netlist), seed), folder)
+        try:
+            found[seed] = trip.thresholds(*trip.decisions(waves.read(str(Path(folder) / "trip.txt"), trip.NAMES)))
+        except waves.WaveError as error:
+            raise CharacteriseError(f"comp_trip at seed {seed}: {error}") from None
+    return found
+
+
+def comparator_figures(thresholds):
+    """The model's comparator: the seed with the largest offset, with its own hysteresis."""
+    offsets = {seed: (rise + fall) / 2 for seed, (rise, fall) in thresholds.items()}
+    worst = max(offsets, key=lambda seed: abs(offsets[seed]))
+    rise, fall = thresholds[worst]
+    return {"offset": offsets[worst], "hysteresis": rise - fall,
+            "offset_sigma": float(np.std(list(offsets.values()), ddof=1)) if len(offsets) > 1 else 0.0}
+
+
 # ---- one corner ----------------------------------------------------------------
 
 def ota1_transfer(header, netlist, folder):
@@ -434,15 +465,17 @@ def mean_fit(fits):
 
 def block_figures(header, netlist, folder):
     """The short decks, one after another: ota1's transfer, int1's summing node, ota2's gain, ota1's
-    noise, the comparator."""
+    noise, the comparator's timing and its thresholds under mismatch."""
     gain_db, clip = ota1_transfer(header, netlist, folder)
     cp_over_ci = summing_node(header, netlist, folder)
     ota2_gain_db = printed(simulate("ota2_loop", compose("ota2_loop.sp", header, netlist), folder), "dc_gain_db")
     simulate("ota1_noise", compose("ota1_noise.sp", header, netlist), folder)
     thermal, flicker = noise_densities(str(Path(folder) / "noise_band.txt"), str(netlist))
     delay_1mv, regeneration = comparator(header, netlist, folder)
+    thresholds = comparator_thresholds(header, netlist, folder)
     return {"gain_db": gain_db, "clip": clip, "cp_over_ci": cp_over_ci, "ota2_gain_db": ota2_gain_db,
-            "thermal": thermal, "flicker": flicker, "delay_1mv": delay_1mv, "regeneration": regeneration}
+            "thermal": thermal, "flicker": flicker, "delay_1mv": delay_1mv, "regeneration": regeneration,
+            "comparator": comparator_figures(thresholds)}
 
 
 def characterise(header, netlist, folder, vdd, temp):
@@ -503,7 +536,7 @@ def characterise(header, netlist, folder, vdd, temp):
 
     # ota1's noise, estimate from .noise, and the comparator
     params.update({"ota_thermal_v2hz": thermal, "ota_flicker_v2": flicker})
-    params.update({"comp_offset": COMP_OFFSET_V, "comp_hysteresis": COMP_HYSTERESIS_V,
+    params.update({"comp_offset": blocks["comparator"]["offset"], "comp_hysteresis": blocks["comparator"]["hysteresis"],
                    "comp_delay_1mv": delay_1mv, "comp_tau": regeneration, "comp_budget": budget})
 
     compared = {}
@@ -519,5 +552,8 @@ def characterise(header, netlist, folder, vdd, temp):
                "int1_sr_kick_1v_v_per_us": 1e-6 * float(np.interp(1.0, LEVELS, kick_fall)),
                "int2_tau_ns": 1e9 * fitted2["tau"], "ota2_gain_db": ota2_gain_db,
                "ota_thermal_nv_rthz": 1e9 * math.sqrt(thermal), "ota_flicker_uv_band": 1e6 * math.sqrt(flicker * math.log(BAND_HIGH / BAND_LOW)),
-               "comp_delay_1mv_ns": 1e9 * delay_1mv, "comp_tau_ps": 1e12 * regeneration}
+               "comp_delay_1mv_ns": 1e9 * delay_1mv, "comp_tau_ps": 1e12 * regeneration,
+               "comp_offset_mv": 1e3 * blocks["comparator"]["offset"],
+               "comp_offset_sigma_mv": 1e3 * blocks["comparator"]["offset_sigma"],
+               "comp_hysteresis_mv": 1e3 * blocks["comparator"]["hysteresis"]}
     return params, compared, figures

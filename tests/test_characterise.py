@@ -217,3 +217,26 @@ def test_int1_errors_pick_the_worst(monkeypatch, values):
     model["down_whole"] = values[1]
     worst, _ = bench.int1_errors({}, compared, 0.0, "verilator", None)
     assert worst == pytest.approx(100 * abs(values[1] - 0.48) / 0.6)
+
+
+# ---- comparator thresholds under mismatch -------------------------------------
+
+def test_mismatch_is_switched_on_at_the_seed():
+    header = "* run\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n"
+    text = ch.mismatched(header, 4)
+    assert ".param MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text
+    assert ".option seed=4" in text.splitlines() and ".option seed=1 " not in text
+    # make sndr's header has no seed line: one is added
+    text = ch.mismatched("* run\n.param MC_MM_SWITCH=0 MC_PR_SWITCH=0\n", 2)
+    assert "MC_MM_SWITCH=1 MC_PR_SWITCH=0" in text and ".option seed=2" in text.splitlines()
+    with pytest.raises(ch.CharacteriseError):
+        ch.mismatched("* run\n.param MC_MM_SWITCH=1\n", 2)
+
+
+def test_comparator_takes_the_worst_seed_in_either_order():
+    for order in ((1, 2, 3), (3, 2, 1)):
+        thresholds = {1: (1.0e-3, 0.8e-3), 2: (-2.6e-3, -3.0e-3), 3: (0.3e-3, 0.1e-3)}
+        figures = ch.comparator_figures({seed: thresholds[seed] for seed in order})
+        assert figures["offset"] == pytest.approx(-2.8e-3)
+        assert figures["hysteresis"] == pytest.approx(0.4e-3)
+        assert figures["offset_sigma"] == pytest.approx(np.std([0.9e-3, -2.8e-3, 0.2e-3], ddof=1))
