@@ -216,10 +216,38 @@ each scored on the tt run's own waveforms:
    without being one of the compared steps, so the limit would be a fit to the compared data, and
    it was not kept.
 
-model_int1 and model_int1_icarus stay pending with the CI's worst figure, 36.6% at ss_hot; only
-ff_cold, where the outputs stay off the rails, meets the row (0.73%). The end-of-phase value over
-the whole window, which is what the loop integrates, agrees within 0.25% at tt, ss_cold and ff_cold
-and within 1.6% at ss_hot.
+Those three attempts left 36.6% at ss_hot in CI; only ff_cold, where the outputs stay off the
+rails, met the row (0.73%). After the summing node was corrected (failure 40), a fourth attempt
+models the kick's stop and the folding nodes' recovery as one state of int1, as the partial-slewing
+model has no term for it:
+
+4. The kick is taken whole up to a knee and then approaches knee + width exponentially; the part of
+   the kick that the stop cuts off sets the share of a second, slower pair of slew curves (the
+   kicked rates), 1 - exp(-cut/recovery). Knee, width and recovery come from cycles 5 and 11 and
+   from twelve cycles added to model_steps.sp (0.48 and 0.72 V steps from either edge), never from
+   the compared cycles 7 and 13; the ss_hot fit predicts the compared step's peak at 1.491 V
+   against 1.492 V simulated. `signoff sim model` at each corner gave, down/up in %:
+
+   | Corner | 10 ns | 20 ns | 40 ns | whole |
+   |---|---|---|---|---|
+   | ss_hot | 0.113 / 0.471 | 1.097 / 0.354 | 3.024 / 2.624 | 0.182 / 0.127 |
+   | tt | 0.750 / 1.436 | 2.020 / 3.606 | 1.306 / 1.001 | 0.200 / 0.183 |
+   | ss_cold | 0.097 / 0.030 | 0.659 / 0.737 | 3.232 / 2.943 | 0.188 / 0.165 |
+   | ff_cold | 0.623 / 0.472 | 3.350 / 3.856 | 0.729 / 0.367 | 0.275 / 0.194 |
+
+   The worst is now 3.0 to 3.9% at every corner (ff_cold went from 0.73 to 3.86%). The 40 ns misses
+   at ss_hot and ss_cold come from the single-pole tail: after slewing the transistors settle
+   faster than the fitted time constant gives. The 20 ns misses at tt and ff_cold are slew rates
+   2 to 3 V/us off, where 1% of the step asks for 0.5 V/us. Two variants were tried on saved runs
+   and not kept: free slew curves that include cycles 5 and 11 (2.98, 2.26, 3.24 and 2.89%), which
+   are kicked at ss_hot, and a time constant fitted on the centre steps' tails only (2.06% at
+   ss_hot, 3.18% at tt), which would also move the model's noise. Scaling the time constant by
+   0.6 to 0.7 reached 1.1% at ss_hot, but only by tuning on the compared steps, so it was not kept.
+
+model_int1 and model_int1_icarus stay pending with the CI's figures. On each corner's parameters the
+planted model faults stand out except one: with the time constant doubled the comparison reads
+13.4, 5.6 and 11.7% at ss_hot, tt and ss_cold but 2.69% at ff_cold, below the model as run there,
+and an ideal integrator reads 121 to 133% everywhere (saved runs, outside CI).
 
 ## 24. The decimator's router slow to clear its last violations
 
@@ -338,3 +366,24 @@ capacitors removed group by group from the ff_cold deck, the output nets account
 to VSS 37 fF, OUTP to OUTN 11 fF), the sum and top nets 3.6 MHz, drv and src 1.6 MHz and the fold
 nets 0.7 MHz; all removed, 43.0 MHz. The margins meet their rows with 73 deg or more, and int2's
 time constant at ss_hot is about 7.3 ns against a 92 ns phase, so nothing fails.
+
+## 40. The model's summing node read from the slope of ota1's transfer
+
+The model put int1's summing node at -x/A(x), with A the slope of ota1's DC transfer at the output
+level x. Charge conservation needs the node's own voltage, the inverse of the transfer, vin(x) -
+vin(0), which is x over the secant gain: at ss_hot the node sits at 1.03 mV for x = 1.0 V
+differential, where the slope put 7.66 mV. The characterisation now gives the secant gain and the
+integrator solves xf + (1 + a + r) e(xf) = x0 + (1 + r) e(x0) + a (u - v Vref). Replayed on the
+CI run's ss_hot data, model_sndr went from 75.58 to 81.24 dB and the whole-window error of
+model_int1 from 1.63 to 0.18%. With ota1's gain held at its 69 dB middle, the corrected model gives
+81.26 dB at ss_hot against 81.47 dB with the real curve, so the edge gain (row ota1_gain_edge)
+costs nothing measurable; the earlier 75.6 dB was the model's. tests/test_characterise.py and
+tests/test_model.py hold a tanh transfer with an offset, whose fixed point the test solves, and
+fail with the slope reading or a flipped node sign.
+
+## 41. The summing node's parasitic taken from the kick
+
+int1_cp came from the fitted redistribution drop through a formula that leaves out the output
+load (about 0.99 pF at ss_hot). benches/int1_node.sp now measures it at ota1_dc's operating point in
+P2, from the outputs' and the references' transfer to the node: 0.48, 0.52, 0.43 and 0.57 pF at
+ss_hot, tt, ss_cold and ff_cold. int2_cp still comes from the formula.
