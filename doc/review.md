@@ -22,6 +22,29 @@ schematics; such figures are marked extracted.
 | R11 | flicker of the folding sinks | `ota1_noise` at four corners (row ota1_flicker, 6.5 uV from 20 Hz to 20 kHz, estimate from .noise); the `model` bench carries ota1's thermal density and 1/f coefficient into the model | closed for ota1's budget; at ss_hot the model's SNDR is set by ota1's gain at the swing's edge, not by noise: without OTA noise it reads 75.3 dB against 75.6 dB with it |
 | C1 | the reference's source resistance distorts through the shared Cs | row ref_source_hd3 (bench refload, ideal loop with 20 Ohm and 100 nF per pin); `model/sdm_reference.sv` with the same resistance in every model run, bit for bit against the ideal loop's reference in `tests/test_model.py` | closed by a datasheet limit of 20 Ohm |
 
+The review of the built design (doc/design_review.rst, section 3) found M1 to M8, answered as
+below. `signoff sim model --corner C` on commit b276867 ran with int1 extracted and int2 and the
+comparator as schematics; the final CI run's figures, with all three drawn blocks extracted, are in
+the README and the datasheet.
+
+| # | finding | shown by | state |
+|---|---|---|---|
+| M1 | the model put the summing node at -x/A(x) with A the transfer's slope | `model/characterise.py` gives the secant gain, the inverse of ota1's transfer; tests/test_characterise.py and tests/test_model.py on a tanh transfer with an offset; `signoff sim model` at four corners | closed: model_sndr 81.47, 81.70, 82.70 and 81.79 dB at ss_hot, tt, ss_cold and ff_cold; with ota1's gain held at 69 dB the ss_hot parameters give 81.26 dB, so the edge gain is not the cause of the old 75.6 dB (doc/failures.md 40) |
+| M2 | the cut windows miss after a kick from the swing's edge | the kick's stop and the folding nodes' recovery as one state, characterised on twelve added steps that are not compared; per-window figures of the `model` bench | open: 3.0 to 3.9% at every corner, recorded as the fourth attempt (doc/failures.md 23) |
+| M3 | three planted faults printed no failing figure | int1_step prints its step's size and start as figures (rows int1_step_size, int1_step_start) and a transfer that does not settle takes the whole held phase; two drawn faults patch layout/int1.tcl and are aimed at int1_step | closed for bias_reference_wide (189.6 ns at ss_hot, `signoff sim int1_step` on a patched copy) and for the drawn faults (swapped inputs: 649 ns at tt; one Ci1 unit open: step error 10.4% at tt); the two schematic faults stay listed misses |
+| M4 | int1_settle's band taken from the step | the band is the stricter of 0.1% of the step and of the final value; tests/test_settle.py in both directions | closed |
+| M5 | start-up counted from a clock 1 us after the ramp | the clock starts as the ramp ends | closed: 20 cycles at ss_cold (`signoff sim startup --corner ss_cold`, int1 extracted) |
+| M6 | the datasheet gave no input offset | `ota1_offset`: ota1 in int1 in P2 with a DC loop beside Ci, five mismatch seeds at tt (row ota1_offset, 8 mV) | closed: 0.79 to 1.46 mV, sigma 0.27 mV (`signoff sim ota1_offset --corner tt`) |
+| M7 | the summing-node parasitic from a formula without the output load | benches/int1_node.sp measures Cp/Ci at ota1_dc's operating point in P2 | closed for int1 (0.43 to 0.57 pF against about 0.99 pF from the formula at ss_hot); int2_cp still uses the formula |
+| M8 | the symmetric Hann window and three DC bins | the periodic Hann window, DC bins 0 and 1 excluded; tests/test_sndr.py | closed |
+
+The comparison of the model with a transistor SNDR run that the model never saw was not made. `make
+tone CORNER=ss VDD=1.62 TEMP=125` (benches/mod_tone.sp, 8192 bits after the warm-up, -6 dBFS at
+bin 5 of 8192) was started on the extracted int1 and advanced 7.3 us of simulated time a minute on
+one core, about 3.7 hours for the record, at ngspice's default tolerances. A figure at the 80 dB
+level needs tighter tolerances than those, which makes it longer still, so the run was stopped and
+no transistor SNDR is claimed.
+
 ## Crossings of the ranges
 
 The short benches were run once outside CI at the crossings that the specification's ranges allow
