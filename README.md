@@ -91,22 +91,36 @@ pins, the operating conditions, every figure with its source and the main curves
 
 ## 3. Layout
 
-int1 (ota1 with its CMFB, the Cs1/Ci1 array and the switches) is drawn by one Magic script,
-`layout/int1.tcl`, from the kit's own device generators placed and wired by coordinates. The
-capacitor array is in the west: 18 units of 0.5 pF (Cs 3 and Ci 6 per side) in a common-centroid
+Three blocks are drawn, each by its own Magic script from the kit's device generators placed and
+wired by coordinates, with the primitives of `layout/draw.tcl` (rectangles, vias, ports, MOS
+placement, guard rings and taps) shared between them. Each has a configuration of its own,
+`signoff/int1.toml`, `signoff/int2.toml` and `signoff/comp.toml`, of kind analog (DRC in KLayout and
+Magic, LVS in Netgen, extraction in Magic), and every bench that holds a drawn block simulates its
+extraction.
+
+int1 (`layout/int1.tcl`, ota1 with its CMFB, the Cs1/Ci1 array and the switches, 309.2 x 285.0 um)
+has its array in the west: 18 units of 0.5 pF (Cs 3 and Ci 6 per side) in a common-centroid
 pattern, every group's centroid on the array's centre, inside a ring of dummies with a dummy row
-across the centre (27 dummies). Top plates carry only the sum nodes and the Cs top plates, bottom
-plates only the moving nets, and the two kinds leave each unit on opposite sides into channels
-shielded by VSS tracks, so that no moving plate but its own Ci plate couples more than 1.0 fF into a
-sum node. ota1 sits in the east with its input pair common-centroid, its folding sinks, top sources
-and cascodes interdigitated with dummies, and guard rings and taps around its NMOS and PMOS groups.
-The switches and the ports are along the south edge.
+across the centre. Top plates carry only the sum nodes and the Cs top plates, bottom plates only
+the moving nets, and the two kinds leave each unit on opposite sides into channels shielded by VSS
+tracks, so that no moving plate but its own Ci plate couples more than 1.0 fF into a sum node. ota1
+sits in the east with its input pair common-centroid, its folding sinks, top sources and cascodes
+interdigitated with dummies, and guard rings and taps around its NMOS and PMOS groups. The switches
+and the ports are along the south edge.
 
 ![int1 layout](doc/int1_layout.png)
 
-`doc/int1_layout.png` is written by `make plots` (`doc/plots/layout.py`). `signoff extract
-signoff/int1.toml` gives each sum node 71 to 74 fF to the supplies, and a1 from its capacitances is
-0.5004 and 0.5003 on the two sides. `doc/review.md` says what the extraction added to the redistribution kick.
+int2 (`layout/int2.tcl`, 215.2 x 251.0 um) follows the same plan with 6 units (Cs 1 and Ci 2 per
+side) inside a ring of dummies and ota2 with its loop-break resistors drawn as ota1's. The
+comparator (`layout/comp.tcl`, 19.0 x 33.2 um) is mirror-symmetric about its vertical axis, with the
+input pair common-centroid in four groups, the latch pairs mirrored with dummies, the o1/o2
+crossing shielded on the axis, and the buffers and SR latch below the StrongARM core.
+
+![int2 layout](doc/int2_layout.png) ![comparator layout](doc/comp_layout.png)
+
+The plots are written by `make plots` (`doc/plots/layout.py`). `signoff extract signoff/int1.toml`
+gives each of int1's sum nodes 71 to 74 fF to the supplies and a1 of 0.5004 and 0.5003 on the two
+sides; int2's a2 is 0.5005 and 0.5003. `doc/review.md` says what each extraction added.
 
 ## 4. Tools
 
@@ -144,6 +158,12 @@ spectrum and an SNDR-against-level sweep under `build/sndr/`, which `make plots`
 datasheet's curves.
 
 `make sim` takes `VIN` (differential DC input, default 0.2 V), `AMP` and `FIN` (a differential sine)
-as well. `make size FS=5.12e6 OSR=128 SQNDR=100` prints the sizing of both OTAs. `make layout` draws
-int1 into `build/layout/int1.gds` and runs its DRC, LVS and extraction through
-`signoff run signoff/int1.toml`; `make extract` writes the extracted netlist that `make sim` uses.
+as well. `make sim`, `make sndr` and `make tone` take the same model files as signoff's corners:
+resistors and capacitors high at ss, low at ff and nominal at tt (`RC=high`, `low` or `nom`
+overrides). `make tone CORNER=ss VDD=1.62 TEMP=125` runs a -6 dBFS tone on transistors for 8192
+bits after the warm-up and prints its SNDR and third harmonic; it takes about 3.7 hours on one core
+and has not been run to its end.
+
+`make size FS=5.12e6 OSR=128 SQNDR=100` prints the sizing of both OTAs. `make layout` draws int1,
+int2 and the comparator into `build/layout/` and runs each one's DRC, LVS and extraction through its
+own configuration; `make extract` writes the extracted netlists that `make sim` uses.
