@@ -19,8 +19,8 @@ Each integrator has a folded-cascode OTA with switched-capacitor common-mode fee
 gm/Id partial-slewing method of "gm/Id-based optimal slew rate and GBW of OTAs in DT sigma-delta
 modulators" (sections II and III) in `sizing/`. The comparator is a StrongARM stage with an SR latch,
 the clock generator gives two non-overlapping phases with delayed copies, and a bias block mirrors
-every current from one 10 uA input. The first integrator (int1) is drawn and extracted; the other
-blocks are schematics.
+every current from one 10 uA input. Both integrators (int1, int2) and the comparator are drawn and
+extracted; the bias block, the clock generator and the DAC driver are schematics.
 
 ## 2. Changes from the published design
 
@@ -203,7 +203,7 @@ are listed below.
 
 | Module | What it holds |
 |---|---|
-| sdm_integrator | step a (u - fb); final value from charge conservation with the OTA's gain against output level and the summing node's parasitic; the redistribution kick, slewing at a rate against output level and direction, then linear settling with the closed-loop time constant (equations 1 to 3 of the partial-slewing paper), evaluated every 50 ps up to the end of the integrating window; clip |
+| sdm_integrator | step a (u - fb); final value from charge conservation with the summing node at the inverse of the OTA's DC transfer (its secant gain against output level) and the node's parasitic; the redistribution kick up to a fitted stop, slewing at a rate against output level and direction that moves toward slower kicked rates by the share of the kick that the stop cut off, then linear settling with the closed-loop time constant (equations 1 to 3 of the partial-slewing paper), evaluated every 50 ps up to the end of the integrating window; clip on the final value |
 | sdm_reference | REFP and REFN behind 20 Ohm with 100 nF, charged by both integrators' sampling capacitors each P2 |
 | sdm_comparator | offset, hysteresis, regeneration delay against the input, a late decision keeping the last bit |
 | sdm_noise | kT/C of Cs1 (4kT/Cs1 each cycle), ota1's thermal noise over the closed loop's noise bandwidth, and its 1/f noise as 13 seeded first-order processes |
@@ -212,17 +212,22 @@ are listed below.
 The `model` bench (`model/bench.py`, through `model/characterise.py`) characterises the blocks at each
 corner on the corner's own netlist, with int1 extracted:
 
-- ota1's gain against output level and its clip level, from its DC transfer (benches/ota1_dc.sp);
-- int1's redistribution kick, delay, time constant and slew rate against output level, fitted to
+- ota1's secant gain against output level and its clip level, from its DC transfer
+  (benches/ota1_dc.sp);
+- int1's summing-node parasitic, from the outputs' and the references' transfer to the node at
+  ota1_dc's operating point in P2 (benches/int1_node.sp);
+- int1's redistribution kick, delay, time constant and slew rates against output level, fitted to
   the integrating phases of benches/model_steps.sp: two 0.6 V steps about the centre and four
-  0.36 V steps at the swing's edges;
+  0.36 V steps at the swing's edges for the free rates, and 0.48 and 0.72 V steps from either edge
+  for the kick's stop, the recovery and the kicked rates, none of them a compared step;
 - int2's figures from its two largest steps in the same run, and ota2's gain at balance from its
-  `.tf` (benches/ota2_loop.sp); int2's clip is not simulated and is taken 0.2 V from each rail;
+  `.tf` (benches/ota2_loop.sp); int2's clip is not simulated and is taken 0.2 V from each rail,
+  and its summing-node parasitic still comes from the fitted kick;
 - ota1's input-referred thermal density and 1/f coefficient, from `.noise` (benches/ota1_noise.sp);
   every SNDR that uses them is an estimate from `.noise`;
 - the comparator's delay at 1 mV and its regeneration time constant, from benches/comp.sp at 1 and
-  10 mV; its offset and hysteresis are not measured and are set to 0.5 mV and 1 mV, the widest
-  pair with which comp.sp's bench still resolves +/-1 mV after a decision of the other sign.
+  10 mV, and its thresholds on a slow triangle (benches/comp_trip.sp, 0.1 mV a cycle) at five fixed
+  mismatch seeds: the model takes the seed with the largest offset, with that seed's hysteresis.
 
 The model then runs 2^16 bits at -6 dBFS at 1, 5 and 15 kHz, with a fixed seed for each, and the
 SNDR of each comes from the Hann-windowed FFT in `model/sndr.py`. The same bench runs int1 alone
@@ -271,15 +276,26 @@ The same CI run gave these figures for the decimator.
 
 ## 9. Layout
 
-int1 (ota1 with its CMFB, the Cs1/Ci1 array and the switches) measures 309.2 x 285.0 um
-(88,128 um2), drawn by `layout/int1.tcl` from the kit's device generators. The array holds 18 MIM
-units of 0.5 pF (Cs 3 and Ci 6 per side) in common centroid inside a ring of dummies, with quiet and
-moving plates routed in opposite shielded channels. DRC is clean in KLayout and in Magic's full
-rules, and LVS matches (66 devices, 27 ports) in `signoff run signoff/int1.toml`.
+Three blocks are drawn from the kit's device generators by Magic scripts that share the primitives
+of `layout/draw.tcl`. Each passes DRC in KLayout and in Magic's full rules and matches in LVS in its
+own configuration (`signoff run signoff/int1.toml`, `int2.toml`, `comp.toml`). The areas below are
+signoff's figures from those runs.
+
+| Block | Script | Size | Area |
+|---|---|---|---|
+| int1: ota1, CMFB, Cs1/Ci1 array (18 units of 0.5 pF), switches | layout/int1.tcl | 309.2 x 285.0 um | 88,128 um2 |
+| int2: ota2, CMFB, Cs2/Ci2 array (6 units), switches | layout/int2.tcl | 215.2 x 251.0 um | 54,020 um2 |
+| comp: StrongARM, buffers, SR latch | layout/comp.tcl | 19.0 x 33.2 um | 631 um2 |
+
+Each array is common-centroid inside a ring of dummies, with quiet and moving plates routed in
+opposite shielded channels. The comparator is mirror-symmetric about its vertical axis with its
+input pair common-centroid. Their layouts follow, from `make plots` (doc/plots/layout.py).
 
 ![int1 layout](int1_layout.png)
 
-*int1's layout, from `make plots` (doc/plots/layout.py) on build/layout/int1.gds.*
+![int2 layout](int2_layout.png)
+
+![comparator layout](comp_layout.png)
 
 ## 10. Open items
 
