@@ -136,9 +136,10 @@ in `signoff/pending`.
 ## 5. Use
 
 The first command installs what the project uses and passes the tests. The second runs the whole
-modulator on transistors at a chosen process, supply and temperature, with int1 extracted, and
-prints the bit mean, the power and the peak of the first integrator's output (at 0.2 V it printed
-0.625, 0.595 mW and 1.10 V differential, in 8.5 minutes).
+modulator on transistors at a chosen process, supply and temperature, with int1, int2 and the
+comparator extracted, and prints the bit mean, the power and the peak of the first integrator's
+output. On commit d7d63b2, at 0.2 V, it printed 0.625, 0.598 mW and 1.068 V differential in 12.7
+minutes on a busy machine.
 
 ```
 .ci/run

@@ -9,17 +9,17 @@ schematics; such figures are marked extracted.
 
 | # | finding | shown by | state |
 |---|---|---|---|
-| R1 | x1 swings +/-0.55 V per side at -6 dBFS | `ota1_dc` at four corners (row ota1_gain_edge, 50 dB at +/-0.55 V per side); `make sim CORNER=ss VDD=1.62 TEMP=-40 VIN=0 AMP=0.4 FIN=10k`; the `model` bench, whose int1 takes ota1's gain against output and clip level from ota1_dc at each corner | open: 53.3 dB at ss_cold but 35.0 dB at ss_hot (doc/failures.md 14); make sim at ss, 1.62 V, -40 C printed an x1 peak of 1.21 V differential over 256 cycles; the model's x1 peaks at 1.07 V at ss_hot, where the gain curve costs 6.5 dB of SNDR (75.6 dB, 82.1 dB with the curve held at its middle) |
-| R2 | the ideal loop gives 84.5 dB by itself | `tests/test_loop.py` (ideal loop through the SNDR code, 84.5 +/- 1.5 dB); `tests/test_model.py` (the SystemVerilog model at model/ideal.params, 2^16 bits through the same code, 86.0 dB, and bit for bit against the ideal loop over 2^12 bits) | closed; the model with each corner's figures gives 82.0 dB at tt and 75.6 dB at ss_hot (row model_sndr, final CI run; see R1) |
+| R1 | x1 swings +/-0.55 V per side at -6 dBFS | `ota1_dc` at four corners (row ota1_gain_edge, 50 dB at +/-0.55 V per side); `make sim CORNER=ss VDD=1.62 TEMP=-40`; the `model` bench, whose int1 takes ota1's secant gain against output and clip level from ota1_dc at each corner | open for ota1_gain_edge: 53.3 dB at ss_cold but 35.0 dB at ss_hot (doc/failures.md 14); the model's x1 peaks near 1.07 V at ss_hot, and with the summing node corrected (M1) the edge gain costs no measurable SNDR there (81.26 dB with the gain held at 69 dB against 81.47 dB with the curve, int1 extracted) |
+| R2 | the ideal loop gives 84.5 dB by itself | `tests/test_loop.py` (ideal loop through the SNDR code, 84.5 +/- 1.5 dB); `tests/test_model.py` (the SystemVerilog model at model/ideal.params, 2^16 bits through the same code, and bit for bit against the ideal loop over 2^12 bits) | closed; the model with each corner's figures meets model_sndr at every corner (README, final CI run) |
 | R3 | a PMOS pair at VCM is off | `ota1_op` at four corners: VTP 0.44 to 0.59 V from the bias replica, tail margin at least 0.30 V (ss_cold) | closed |
 | R4 | standard-threshold gates starve near VDD/2 | `tgate_ron` at four corners (rows switch_ron_*): sampling gate at most 860 Ohm, loop switches at most 280 Ohm (ss_cold, ss_hot) | closed |
 | R5 | frozen loop benches float or step silently | `ota1_loop`, `ota2_loop`: switched-capacitor average paths, a 10 mV operating-point check that stops the run, DC gain from the OTA's own transfer; without the averaging paths the run printed an error and no figures (tt, once, outside CI) | closed, with one difference from the plan: the operating point may use gmin and source stepping (never a transient operating point), because Newton alone does not converge for the bias block from a zero start |
 | R6 | the hold phase is an unmeasured loop | `ota1_loop`, `ota2_loop` in the P1 state (rows *_hold_*_pm, 45 degrees) | closed |
-| R7 | a final value taken at the end of P2 passes a slow OTA | `int1_step` (final value after 1 us of P2, last exit from 0.6 mV, step within 0.6 V +/- 1%); `tests/test_settle.py` (18 ns exponential); the planted fault tests/faults/bias_reference_wide.patch (VBP's reference diode as wide as ota1's top sources, every VBP mirror at a third of its current) | closed: int1_settle reads 158.8 ns at tt under the fault (`signoff sim int1_step --corner tt` on a patched copy); the same copy's model bench fits 13.9 V/us and a 34.2 ns time constant, against 48.8 V/us and 4.1 ns, and gives 42.7 dB SNDR against 82.0 dB; as a [[fault]] aimed at int1_settle it is listed as a miss, because at ss_hot int1_step's measurement refuses its step (-0.6108 V) and signoff counts a corner with no value as no catch (final CI run) |
+| R7 | a final value taken at the end of P2 passes a slow OTA | `int1_step` (final value after 1 us of P2, last exit from 0.6 mV, step within 0.6 V +/- 1%); `tests/test_settle.py` (18 ns exponential); the planted fault tests/faults/bias_reference_wide.patch (VBP's reference diode as wide as ota1's top sources, every VBP mirror at a third of its current) | closed: int1_settle reads 158.8 ns at tt under the fault (`signoff sim int1_step --corner tt` on a patched copy); the same copy's model bench fits 13.9 V/us and a 34.2 ns time constant, against 48.8 V/us and 4.1 ns, and gives 42.7 dB SNDR against 82.0 dB; as a [[fault]] aimed at int1_settle it was a miss while int1_step's measurement refused its step at ss_hot (-0.6108 V); the measurement now prints the step's size as its own figure, and the same patched copy reads 189.6 ns at ss_hot (M3) |
 | R8 | kick plus a step from the swing's edge rails ota1 | `int1_step` at four corners, steps of both signs from about +/-1.08 V differential, with the kick printed (kick_v) | closed: at ss_cold the kick takes x1 0.506 V differential past its start on the schematic and 0.462 V on the extraction (`signoff sim int1_step --corner ss_cold`, with and without `--schematic`) |
-| R9 | the model cannot fail against int1 at a whole phase | the `model` bench: end-of-phase values of the model's int1 and the extracted int1 on two 0.6 V steps from the swing's edges, windows of 10, 20 and 40 ns and whole, in Verilator and Icarus | open: the model misses the cut windows by up to 36.6% at ss_hot (doc/failures.md 23) and meets 1% only at ff_cold (0.73%); there, the characterised model with its time constant doubled gives 2.75% and an ideal integrator 121%, both caught (`model/bench.py`'s comparison rerun on the ff_cold run's parameters, outside CI) |
+| R9 | the model cannot fail against int1 at a whole phase | the `model` bench: end-of-phase values of the model's int1 and the extracted int1 on two 0.6 V steps from the swing's edges, windows of 10, 20 and 40 ns and whole, in Verilator and Icarus | open: the cut windows miss by 3.0 to 3.9% after the fourth attempt (M2, doc/failures.md 23); on each corner's parameters an ideal integrator reads 121 to 133% and a doubled time constant 5.6 to 13.4%, except at ff_cold (2.69%, below the model as run there) |
 | R10 | start-up can read 0 cycles for a stuck common mode | `startup` (256 cycles, final from the last 64, output and input common modes, VTP range, D toggling); `tests/test_measure.py` | closed for the bench; the planted start-up cases (IBIAS at zero, RP/RN never closing, ota1 tail halved) are not built yet |
-| R11 | flicker of the folding sinks | `ota1_noise` at four corners (row ota1_flicker, 6.5 uV from 20 Hz to 20 kHz, estimate from .noise); the `model` bench carries ota1's thermal density and 1/f coefficient into the model | closed for ota1's budget; at ss_hot the model's SNDR is set by ota1's gain at the swing's edge, not by noise: without OTA noise it reads 75.3 dB against 75.6 dB with it |
+| R11 | flicker of the folding sinks | `ota1_noise` at four corners (row ota1_flicker, 6.5 uV from 20 Hz to 20 kHz, estimate from .noise); the `model` bench carries ota1's thermal density and 1/f coefficient into the model | closed for ota1's budget; at ss_hot the corrected model gives 81.5 dB with ota1's noise and 83.0 dB without it (int1 extracted, saved run's parameters) |
 | C1 | the reference's source resistance distorts through the shared Cs | row ref_source_hd3 (bench refload, ideal loop with 20 Ohm and 100 nF per pin); `model/sdm_reference.sv` with the same resistance in every model run, bit for bit against the ideal loop's reference in `tests/test_model.py` | closed by a datasheet limit of 20 Ohm |
 
 The review of the built design (doc/design_review.rst, section 3) found M1 to M8, answered as
