@@ -299,16 +299,18 @@ input pair common-centroid. Their layouts follow, from `make plots` (doc/plots/l
 
 ## 10. Open items
 
-These rows and faults are not met and stay listed in `signoff/pending` with their figures:
+These rows and faults are not met and stay listed in `signoff/pending` with their figures.
 
 | Item | State |
 |---|---|
-| ota1_gain_edge | 35.1 dB at ss_hot against 50 dB: ota1's folding sink and top sources lack headroom at 125 C; three design attempts are recorded (doc/failures.md 14) |
-| model_sndr | 75.6 dB at ss_hot against 80 dB, set by ota1_gain_edge (section 5) |
-| model_int1, model_int1_icarus | 36.6% at ss_hot against 1% in the cut windows (section 5, doc/failures.md 23) |
-| fault int1_inputs_swapped, fault ota1_single_sink | schematic patches to int1 and ota1, which the simulated extraction no longer reads; ota1_loop stops with no value |
-| fault bias_reference_wide | caught at tt, ss_cold and ff_cold (int1_settle 158.8, 168.7 and 137.4 ns), but at ss_hot int1_step's measurement refuses the step, so the fault counts as not caught; under it the model at tt falls from 82.0 to 42.7 dB |
+| ota1_gain_edge | 35.1 dB at ss_hot against 50 dB: ota1's folding sink and top sources lack headroom at 125 C; three design attempts are recorded (doc/failures.md 14). The corrected model shows no measurable SNDR cost from it (section 5) |
+| model_int1, model_int1_icarus | 3.0 to 3.9% in the 20 and 40 ns windows against 1%, after the fourth attempt (doc/failures.md 23); the whole window agrees within 0.3% |
+| fault int1_inputs_swapped, fault ota1_single_sink | schematic patches to int1 and ota1, which the simulated extraction no longer reads; ota1_loop stops with no value. The drawn counterpart of the first, a patch to layout/int1.tcl, is caught by int1_settle |
 
-Antenna and density rules were not run on int1. Magic books about 22 fF between the plates of
-every MIM unit, which makes each extracted Cs and Ci about 4.5% larger than on silicon and leaves
-a1 alone. The comparator's offset and hysteresis in the model are bounds, not measurements.
+No transistor SNDR run stands beside the model's. `make tone` runs one (8192 bits at -6 dBFS), but
+at ss_hot on one core it advanced 7.3 us of simulated time a minute at ngspice's default
+tolerances, about 3.7 hours for the record, and a figure at the 80 dB level needs tighter
+tolerances, so it was stopped. Antenna and density rules were not run on the drawn blocks. Magic
+books about 22 fF between the plates of every MIM unit, which makes each extracted Cs and Ci about
+4.5% larger than on silicon and leaves a1 and a2 alone. int2's summing-node parasitic in the model
+still comes from the fitted kick.
