@@ -170,18 +170,21 @@ where the outputs stay off the rails, does the model meet the row (0.73%).
 ## 6. Typical curves
 
 The first two curves come from the model at tt, 1.8 V and 27 C (`make sndr CORNER=tt` on commit
-3396d43, the blocks characterised on their own netlists with int1 extracted); the other two from
-the final CI run's transistor benches on the extracted int1. `make plots` writes every one of them with
-`doc/plots/curves.py` from those runs' files, and the layout with `doc/plots/layout.py`.
+d7d63b2, the blocks characterised on their own netlists with int1, int2 and the comparator
+extracted); the other two from the final CI run's transistor benches. `make plots` writes every one
+of them with `doc/plots/curves.py` from those runs' files, and the layouts with
+`doc/plots/layout.py`.
 
 ![Spectrum at -6 dBFS](sndr_spectrum.png)
 
-*Output spectrum, 1 kHz at -6 dBFS, 2^16 bits, Hann window (model, tt; 82.75 dB SNDR in 20 kHz).*
+*Output spectrum, 1 kHz at -6 dBFS, 2^16 bits, periodic Hann window (model, tt; 82.30 dB SNDR in
+20 kHz).*
 
 ![SNDR against input level](sndr_level.png)
 
-*SNDR in 20 kHz against the level of a 1 kHz tone (model, tt). The peak is 82.7 dB at -4 dBFS; the
-loop holds 80.4 dB at -1 dBFS and overloads at full scale (36.9 dB). SNDR reaches 0 dB near -91 dBFS.*
+*SNDR in 20 kHz against the level of a 1 kHz tone (model, tt). The peak is 83.1 dB at -3 and
+-2 dBFS; the loop holds 82.8 dB at -1 dBFS and overloads at full scale (49.8 dB). SNDR reaches 0 dB
+near -90 dBFS.*
 
 ![int1 step](int1_step.png)
 
