@@ -40,6 +40,8 @@ save v(vdd) v(strobe) v(d) v(inp) v(inn)
 tran 1n 78.2u uic
 set wr_singlescale
 set wr_vecnames
+* on a 1 ns grid: the raw record can repeat a time point at a breakpoint
+linearize v(vdd) v(strobe) v(d) v(inp) v(inn)
 wrdata trip.txt v(vdd) v(strobe) v(d) v(inp) v(inn)
 .endc
 

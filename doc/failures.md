@@ -387,3 +387,10 @@ int1_cp came from the fitted redistribution drop through a formula that leaves o
 load (about 0.99 pF at ss_hot). benches/int1_node.sp now measures it at ota1_dc's operating point in
 P2, from the outputs' and the references' transfer to the node: 0.48, 0.52, 0.43 and 0.57 pF at
 ss_hot, tt, ss_cold and ff_cold. int2_cp still comes from the formula.
+
+## 42. comp_trip's record repeated a time point
+
+The first CI run with the comparator's thresholds in the model stopped the model bench at ff_cold:
+at seed 4 the record of benches/comp_trip.sp held the same time twice, where ngspice stopped on a
+breakpoint, and the measurement refuses a time axis that does not increase. The deck now writes its
+record on a 1 ns grid (linearize); the same seed then gives an offset of -2.85 mV.
