@@ -76,15 +76,15 @@ The project holds further rows of its own, from the plan's budgets, the review a
 | clock_gap12, clock_gap21 | >= 1 ns | 1.14, 1.15 ns | ff_cold | schematic |
 | clock_p2_width | >= 92 ns | 93.2 ns | ss_cold | schematic |
 
-Five faults are planted as patches applied to a copy. The low-threshold switch drawn with
-standard-threshold devices is caught by switch_ron_sample, the layout's channel slots counted one
-short (plates left open) by LVS, and the decimator's last comb fed from the wrong stage by
-decim_failures. Two schematic faults in int1 and ota1 (inputs swapped, folding sinks as single long
-devices) patch schematics that the simulated extraction no longer reads, and stop ota1_loop with
-no value. The wide VBP reference, which puts every bias mirror at a third of its current, stretches
-int1_settle to 158.8, 168.7 and 137.4 ns at tt, ss_cold and ff_cold, but at ss_hot int1_step's
-measurement refuses its step, so signoff counts it as not caught; under it the model at tt falls
-from 82.0 to 42.7 dB. These three stay listed in `signoff/pending`.
+Eight faults are planted as patches applied to a copy. In `signoff/sdm.toml` the low-threshold
+switch drawn with standard-threshold devices is caught by switch_ron_sample, the decimator's last
+comb fed from the wrong stage by decim_failures, and the wide VBP reference, which puts every bias
+mirror at a third of its current, by int1_settle. Two faults patch int1's drawing: its sum nodes
+wired to the wrong inputs of ota1, caught by int1_settle, and one Ci1 unit left open, caught by
+int1_step_size. Two schematic faults in int1 and ota1 (inputs swapped, folding sinks as single
+long devices) patch schematics that the simulated extraction no longer reads, stop ota1_loop with
+no value and stay listed in `signoff/pending`. In the blocks' own configurations LVS catches int1's
+channel slots counted one short, int2's open Cs top plate and the comparator's missing o2 via.
 
 The datasheet, `doc/datasheet.md`, gives the design, its changes from the published design, the
 pins, the operating conditions, every figure with its source and the main curves.
