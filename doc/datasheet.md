@@ -188,15 +188,15 @@ near -90 dBFS.*
 
 ![int1 step](int1_step.png)
 
-*x1 after 0.6 V steps of both signs from the swing's edges, P2 held (extracted int1, int1_step at
-ss_hot, the slowest corner: 56.9 ns to 0.1%).*
+*x1 after 0.6 V steps of both signs from the swing's edges, P2 held (int1, int2 and the comparator
+extracted, int1_step at ss_hot, the slowest corner: 58.6 ns to 0.1% of the final value).*
 
 ![ota1 loop gain](ota1_loop.png)
 
-*ota1's integrating-phase loop gain in int1, differential and common mode (extracted int1, ota1_loop
-at ff_cold, the corner of least phase margin: 72.1 and 72.5 deg). Below about 10 kHz the
-differential loop falls because the bench replaces the switched capacitors that set the DC levels
-by their average resistances.*
+*ota1's integrating-phase loop gain in int1, differential and common mode (int1, int2 and the
+comparator extracted, ota1_loop at ff_cold, the corner of least phase margin: 72.2 and 72.8 deg).
+Below about 10 kHz the differential loop falls because the bench replaces the switched capacitors
+that set the DC levels by their average resistances.*
 
 ## 7. Behavioural model
 
