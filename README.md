@@ -24,55 +24,60 @@ feedback, so the bit density follows the input exactly.
 ## 2. Results
 
 The tables give each row with its worst figure over the corners that it runs at. They come from
-`signoff run signoff/sdm.toml` and `signoff run signoff/int1.toml` as `.ci/run` ran them on a clean
-clone of commit 0692346 with an empty HOME: pytest passed 198 tests, int1 ended SIGNOFF PASS and sdm
-SIGNOFF OPEN (only rows and faults listed in `signoff/pending` failed), in 49.3 minutes on 8 cores
-and 218 CPU minutes. An earlier run on 3396d43 gave the same figures in 54.2 minutes. CI aims at
-30 minutes and misses. The rows took 30.4 minutes, of which the model bench's four corners are
-about 45 CPU minutes, and the planted faults 17.2 minutes, nearly all of it the slow-bias fault's
-four int1_step runs (4 to 10 minutes each, two at a time).
+`.ci/run` on a clean clone of commit 75f1c91 with an empty HOME: pytest passed 227 tests, and
+`signoff run` ended SIGNOFF PASS on `signoff/int1.toml`, `int2.toml` and `comp.toml`. The rows of
+`signoff/sdm.toml` are that run's figures, read from its run folders once every row had run
+(46 minutes after the run started); its planted faults were still running when these tables
+were written, so sdm's verdict is not stated here. CI aims at 30 minutes and misses by more than
+before: the previous design, with int1 alone drawn, took 49.3 minutes. Every transistor bench now
+simulates three extracted blocks (mod_dc at tt took about 28% longer with int2 extracted), the
+model bench measures the comparator at five mismatch seeds, and two drawn faults each rerun
+int1_step at four corners.
 
-int1 is drawn: every bench that holds it, directly or through the whole modulator, simulates its
-extracted netlist (capacitance only) with the other blocks as schematics, marked
-"extracted int1" below. signoff itself labels such a mixed netlist as schematic, because bias and
-the other blocks are not drawn.
+int1, int2 and the comparator are drawn: every bench that holds one of them, directly or through
+the whole modulator, simulates its extracted netlist (capacitance only) with the bias block, the
+clock generator and the DAC driver as schematics, marked "extracted int1, int2, comp" below. signoff itself
+labels such a mixed netlist as schematic, because those blocks are not drawn.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| ota1_dc_gain | >= 55 dB | 68.2 dB | ff_cold | extracted int1 |
-| int1_settle | <= 90 ns | 56.9 ns | ss_hot | extracted int1 |
-| ota1_dm_pm, ota1_cm_pm | >= 60 deg | 72.1, 72.5 deg | ff_cold | extracted int1 |
-| ota2_dm_pm, ota2_cm_pm | >= 60 deg | 73.9, 76.6 deg | ff_cold | extracted int1, schematic int2 |
-| ota1_hold_dm_pm, ota1_hold_cm_pm | >= 45 deg | 65.6, 68.0 deg | ff_cold | extracted int1 |
-| ota2_hold_dm_pm, ota2_hold_cm_pm | >= 45 deg | 68.4, 65.9 deg | ss_cold | extracted int1, schematic int2 |
-| comp_resolve | <= 4 ns | 1.31 ns | ss_cold | schematic |
-| bit_mean | 0.625 +/- 0.01 | 0.625 | all four | extracted int1 |
-| bit_mean_mismatch (5 seeds) | 0.625 +/- 0.01 | 0.6289 | tt | extracted int1, with mismatch |
-| dc_transfer_neg, _zero, _pos | 0.25, 0.5, 0.75 +/- 0.01 | 0.25, 0.5039, 0.75 | tt | extracted int1 |
-| startup | <= 32 cycles | 19 cycles | ss_hot, ss_cold | extracted int1 |
-| power | <= 2.4 mW | 0.689 mW | tt | extracted int1 |
+| ota1_dc_gain | >= 55 dB | 68.2 dB | ff_cold | extracted int1, int2, comp |
+| int1_settle | <= 90 ns | 58.6 ns | ss_hot | extracted int1, int2, comp |
+| ota1_dm_pm, ota1_cm_pm | >= 60 deg | 72.2, 72.8 deg | ff_cold, ff_cold | extracted int1, int2, comp |
+| ota2_dm_pm, ota2_cm_pm | >= 60 deg | 73.5, 78.1 deg | ff_cold, ff_cold | extracted int1, int2, comp |
+| ota1_hold_dm_pm, ota1_hold_cm_pm | >= 45 deg | 66.2, 68.9 deg | ff_cold, ff_cold | extracted int1, int2, comp |
+| ota2_hold_dm_pm, ota2_hold_cm_pm | >= 45 deg | 68.6, 69.8 deg | ff_cold, ss_cold | extracted int1, int2, comp |
+| comp_resolve | <= 4 ns | 1.86 ns | ss_cold | extracted comp |
+| bit_mean | 0.625 +/- 0.01 | 0.6250 | ff_cold | extracted int1, int2, comp |
+| bit_mean_mismatch (5 seeds) | 0.625 +/- 0.01 | 0.6250 | tt | extracted int1, int2, comp, with mismatch |
+| dc_transfer_neg, _zero, _pos | 0.25, 0.5, 0.75 +/- 0.01 | 0.2500, 0.5000, 0.7500 | tt | extracted int1, int2, comp |
+| startup | <= 32 cycles | 24 cycles | ss_hot | extracted int1, int2, comp |
+| power | <= 2.4 mW | 0.691 mW | tt | extracted int1, int2, comp |
 | sizing_gbw, sizing_sr | <= 15 % | 11.0, 2.4 % | | calculation |
-| model_sndr | >= 80 dB | 75.6 dB, missed (tt 82.0, ss_cold 82.7, ff_cold 82.4) | ss_hot | model with each corner's figures, extracted int1; estimate from .noise |
-| model_sndr_stretch (prints, gates nothing) | >= 88 dB | 75.6 dB, missed | ss_hot | model |
-| model_int1, model_int1_icarus | <= 1 % | 36.6 %, missed (ff_cold 0.73) | ss_hot | model against extracted int1 |
+| model_sndr | >= 80 dB | 81.62 dB | tt | model with each corner's figures, extracted int1, int2, comp; estimate from .noise |
+| model_sndr_stretch (prints, gates nothing) | >= 88 dB | 81.62 dB, missed | tt | model |
+| model_int1, model_int1_icarus | <= 1 % | 3.26, 3.26 %, missed | ss_cold | model against extracted int1 |
 | decim_failures, decim_words | 0, >= 64 | 0, 125 | | logic, Verilator |
 | decim_reset | 0 | 0 | | logic, Icarus Verilog |
 | decim_setup_slow, decim_hold_slow | >= 0 ns | 67.6, 0.73 ns | | flow, ss -40 C 1.60 V, 5% derate |
 | decim_setup_fast, decim_hold_fast | >= 0 ns | 74.9, 0.16 ns | | flow, ff -40 C 1.95 V, 5% derate |
 | decim_routed | 0 | 0 | | flow |
 
-The project holds further rows of its own, from the plan's budgets, the review and int1's layout.
+The project holds further rows of its own, from the plan's budgets, the reviews and the layouts.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| int1_area | <= 100000 um2 | 88128 um2 (309.2 x 285.0 um) | | layout |
-| int1_cin_match | <= 0.1 % | 0.035 % | ff_cold | extracted int1 alone, p/n input capacitance in P1 |
+| int1_area, int2_area, comp_area | <= 100000, 60000, 1000 um2 | 88128, 54020, 631 um2 | | layout |
+| int1_cin_match, int2_cin_match | <= 0.1 % | 0.035, 0.067 % | ff_cold | extracted block alone, p/n input capacitance in P1 |
+| comp_out_cmatch | <= 0.5 % | 0.057 % | ff_cold | extracted comp alone, o1 against o2 in reset |
+| int1_step_size, int1_step_start | <= 1 %, <= 0.08 V | 0.43 %, 0.008 V | ff_cold, ff_cold | extracted int1, int2, comp |
+| ota1_offset (5 seeds) | <= 8 mV | 1.46 mV | tt | extracted int1, int2, comp, with mismatch |
 | ref_source_hd3 | <= -95 dBc | -99.6 dBc | | calculation, ideal loop with 20 Ohm per reference pin |
 | switch_ron_sample | <= 1000 Ohm | 860 Ohm | ss_cold | schematic |
 | switch_ron_top, _refp, _refn | <= 300 Ohm | 280, 276, 276 Ohm | ss_hot | schematic |
-| ota1_gain_edge | >= 50 dB | 35.1 dB, missed | ss_hot | extracted int1 |
-| ota1_headroom | >= 0.05 V | 0.063 V | ss_cold | extracted int1 |
-| ota1_flicker | <= 6.5 uV | 6.41 uV | ss_hot | extracted int1, estimate from .noise |
+| ota1_gain_edge | >= 50 dB | 35.1 dB, missed | ss_hot | extracted int1, int2, comp |
+| ota1_headroom | >= 0.05 V | 0.063 V | ss_cold | extracted int1, int2, comp |
+| ota1_flicker | <= 6.5 uV | 6.41 uV | ss_hot | extracted int1, int2, comp, estimate from .noise |
 | clock_gap12, clock_gap21 | >= 1 ns | 1.14, 1.15 ns | ff_cold | schematic |
 | clock_p2_width | >= 92 ns | 93.2 ns | ss_cold | schematic |
 

@@ -85,87 +85,97 @@ The shared sampling capacitor draws Cs1 (Vref/2 - v u/2) from each reference pin
 
 ## 5. Characteristics
 
-The figures below are the worst over the corners that each row runs at, from `signoff run
-signoff/sdm.toml` and `signoff run signoff/int1.toml` in the final CI run (`.ci/run` on a clean
-clone of commit 0692346 with an empty HOME; an earlier run on 3396d43 gave the same figures). The
-corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
--40 C), with resistors and capacitors at their high values at the slow corners and low at the fast
-one. int1 is simulated from its extraction (capacitance only) wherever a bench holds it, with the
-other blocks as schematics; such figures are marked extracted int1. The bench that made each
-figure is named in brackets.
+The figures below are the worst over the corners that each row runs at, from `signoff run` on
+`signoff/sdm.toml`, `int1.toml`, `int2.toml` and `comp.toml` in the final CI run (`.ci/run` on a
+clean clone of commit 75f1c91 with an empty HOME, 46 minutes). The corners are tt (1.8 V, 27 C),
+ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with resistors and
+capacitors at their high values at the slow corners and low at the fast one. int1, int2 and the
+comparator are simulated from their extractions (capacitance only) wherever a bench holds them,
+with the other blocks as schematics.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| ota1_dc_gain | >= 55 dB | 68.2 dB | ff_cold | extracted int1 (ota1_loop) |
-| int1_settle, 0.6 V steps to 0.1% | <= 90 ns | 56.9 ns | ss_hot | extracted int1 (int1_step) |
-| ota1_dm_pm, ota1_cm_pm | >= 60 deg | 72.1, 72.5 deg | ff_cold | extracted int1 (ota1_loop) |
-| ota1_hold_dm_pm, ota1_hold_cm_pm | >= 45 deg | 65.6, 68.0 deg | ff_cold | extracted int1 (ota1_loop) |
-| ota2_dm_pm, ota2_cm_pm | >= 60 deg | 73.9, 76.6 deg | ff_cold | schematic (ota2_loop) |
-| ota2_hold_dm_pm, ota2_hold_cm_pm | >= 45 deg | 68.4, 65.9 deg | ss_cold | schematic (ota2_loop) |
-| comp_resolve, +/-1 mV | <= 4 ns | 1.31 ns | ss_cold | schematic (comp) |
-| bit_mean, 0.2 V input | 0.625 +/- 0.01 | 0.625 | all four | extracted int1 (mod_dc) |
-| bit_mean_mismatch, 5 seeds | 0.625 +/- 0.01 | 0.6289 | tt | extracted int1 with mismatch (mod_dc) |
-| dc_transfer_neg, _zero, _pos | 0.25, 0.5, 0.75 +/- 0.01 | 0.25, 0.5039, 0.75 | tt | extracted int1 (mod_sweep) |
-| startup | <= 32 cycles | 19 cycles | ss_hot, ss_cold | extracted int1 (startup) |
-| power | <= 2.4 mW | 0.689 mW | tt | extracted int1 (mod_dc) |
-| model_sndr, -6 dBFS, 20 kHz | >= 80 dB | 75.6 dB, missed | ss_hot | model, estimate from .noise (model) |
-| model_sndr_stretch | >= 88 dB | 75.6 dB, missed (gates nothing) | ss_hot | model (model) |
-| model_int1, model_int1_icarus | <= 1 % | 36.6 %, missed | ss_hot | model against extracted int1 (model) |
-| sizing_gbw, sizing_sr | <= 15 % | 11.0, 2.4 % | | calculation (sizing) |
-| decim_failures, decim_words | 0, >= 64 | 0, 125 | | logic (decim_bench) |
-| decim_reset | 0 | 0 | | logic (decim_reset) |
-| decim_setup_slow, decim_hold_slow | >= 0 ns | 67.6, 0.73 ns | | flow (decim_flow) |
-| decim_setup_fast, decim_hold_fast | >= 0 ns | 74.9, 0.16 ns | | flow (decim_flow) |
-| decim_routed | 0 | 0 | | flow (decim_flow) |
+| ota1_dc_gain | >= 55 dB | 68.2 dB | ff_cold | extracted int1, int2, comp |
+| int1_settle | <= 90 ns | 58.6 ns | ss_hot | extracted int1, int2, comp |
+| ota1_dm_pm, ota1_cm_pm | >= 60 deg | 72.2, 72.8 deg | ff_cold, ff_cold | extracted int1, int2, comp |
+| ota2_dm_pm, ota2_cm_pm | >= 60 deg | 73.5, 78.1 deg | ff_cold, ff_cold | extracted int1, int2, comp |
+| ota1_hold_dm_pm, ota1_hold_cm_pm | >= 45 deg | 66.2, 68.9 deg | ff_cold, ff_cold | extracted int1, int2, comp |
+| ota2_hold_dm_pm, ota2_hold_cm_pm | >= 45 deg | 68.6, 69.8 deg | ff_cold, ss_cold | extracted int1, int2, comp |
+| comp_resolve | <= 4 ns | 1.86 ns | ss_cold | extracted comp |
+| bit_mean | 0.625 +/- 0.01 | 0.6250 | ff_cold | extracted int1, int2, comp |
+| bit_mean_mismatch (5 seeds) | 0.625 +/- 0.01 | 0.6250 | tt | extracted int1, int2, comp, with mismatch |
+| dc_transfer_neg, _zero, _pos | 0.25, 0.5, 0.75 +/- 0.01 | 0.2500, 0.5000, 0.7500 | tt | extracted int1, int2, comp |
+| startup | <= 32 cycles | 24 cycles | ss_hot | extracted int1, int2, comp |
+| power | <= 2.4 mW | 0.691 mW | tt | extracted int1, int2, comp |
+| sizing_gbw, sizing_sr | <= 15 % | 11.0, 2.4 % | | calculation |
+| model_sndr | >= 80 dB | 81.62 dB | tt | model with each corner's figures, extracted int1, int2, comp; estimate from .noise |
+| model_sndr_stretch (prints, gates nothing) | >= 88 dB | 81.62 dB, missed | tt | model |
+| model_int1, model_int1_icarus | <= 1 % | 3.26, 3.26 %, missed | ss_cold | model against extracted int1 |
+| decim_failures, decim_words | 0, >= 64 | 0, 125 | | logic, Verilator |
+| decim_reset | 0 | 0 | | logic, Icarus Verilog |
+| decim_setup_slow, decim_hold_slow | >= 0 ns | 67.6, 0.73 ns | | flow, ss -40 C 1.60 V, 5% derate |
+| decim_setup_fast, decim_hold_fast | >= 0 ns | 74.9, 0.16 ns | | flow, ff -40 C 1.95 V, 5% derate |
+| decim_routed | 0 | 0 | | flow |
 
-The project adds rows of its own, from the plan's budgets, its review and int1's layout, in the
-same run.
+The project adds rows of its own, from the plan's budgets, its reviews and the layouts, in the same
+run.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| int1_area | <= 100000 um2 | 88128 um2 | | layout |
-| int1_cin_match, p/n input capacitance in P1 | <= 0.1 % | 0.035 % | ff_cold | extracted int1 alone (int1_sample) |
-| ref_source_hd3, 20 Ohm per reference pin | <= -95 dBc | -99.6 dBc | | calculation, ideal loop (refload) |
-| switch_ron_sample | <= 1000 Ohm | 860 Ohm | ss_cold | schematic (tgate_ron) |
-| switch_ron_top, _refp, _refn | <= 300 Ohm | 280, 276, 276 Ohm | ss_hot | schematic (tgate_ron) |
-| ota1_gain_edge, +/-0.55 V per side | >= 50 dB | 35.1 dB, missed | ss_hot | extracted int1 (ota1_dc) |
-| ota1_headroom | >= 0.05 V | 0.063 V | ss_cold | extracted int1 (ota1_op) |
-| ota1_flicker, 20 Hz to 20 kHz | <= 6.5 uV | 6.41 uV | ss_hot | extracted int1, estimate from .noise (ota1_noise) |
-| clock_gap12, clock_gap21 | >= 1 ns | 1.14, 1.15 ns | ff_cold | schematic (clkgen_phases) |
-| clock_p2_width | >= 92 ns | 93.2 ns | ss_cold | schematic (clkgen_phases) |
+| int1_area, int2_area, comp_area | <= 100000, 60000, 1000 um2 | 88128, 54020, 631 um2 | | layout |
+| int1_cin_match, int2_cin_match | <= 0.1 % | 0.035, 0.067 % | ff_cold | extracted block alone, p/n input capacitance in P1 |
+| comp_out_cmatch | <= 0.5 % | 0.057 % | ff_cold | extracted comp alone, o1 against o2 in reset |
+| int1_step_size, int1_step_start | <= 1 %, <= 0.08 V | 0.43 %, 0.008 V | ff_cold, ff_cold | extracted int1, int2, comp |
+| ota1_offset (5 seeds) | <= 8 mV | 1.46 mV | tt | extracted int1, int2, comp, with mismatch |
+| ref_source_hd3 | <= -95 dBc | -99.6 dBc | | calculation, ideal loop with 20 Ohm per reference pin |
+| switch_ron_sample | <= 1000 Ohm | 860 Ohm | ss_cold | schematic |
+| switch_ron_top, _refp, _refn | <= 300 Ohm | 280, 276, 276 Ohm | ss_hot | schematic |
+| ota1_gain_edge | >= 50 dB | 35.1 dB, missed | ss_hot | extracted int1, int2, comp |
+| ota1_headroom | >= 0.05 V | 0.063 V | ss_cold | extracted int1, int2, comp |
+| ota1_flicker | <= 6.5 uV | 6.41 uV | ss_hot | extracted int1, int2, comp, estimate from .noise |
+| clock_gap12, clock_gap21 | >= 1 ns | 1.14, 1.15 ns | ff_cold | schematic |
+| clock_p2_width | >= 92 ns | 93.2 ns | ss_cold | schematic |
+
+The same run's mod_dc at tt draws 4.38 uA on average from REFP into the modulator and returns
+4.07 uA through REFN, while VCM supplies 4 nA, beside 0.691 mW from the supply. ota1's
+input-referred offset in the integrating phase, which Cs1 carries into x1 as the modulator's input
+offset, reads 0.79 to 1.46 mV over five mismatch seeds at tt (row ota1_offset; the bit mean of 256
+resolves only 6.25 mV). Switch charge injection under mismatch is not part of that figure.
 
 The model bench characterises the blocks at each corner. Its figures at the four corners are
-listed below; they feed the model and are not rows.
+listed below, from the same run; they feed the model and are not rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | ota1 gain at balance (dB) | 69.3 | 69.0 | 68.2 | 68.2 |
 | ota1 clip level, differential (V) | 1.52 | 1.27 | 1.39 | 1.75 |
-| int1 closed-loop time constant (ns) | 4.11 | 6.09 | 5.24 | 3.39 |
-| int1 slew rate at balance, falling (V/us) | 48.8 | 42.8 | 44.4 | 54.3 |
-| int1 kick, share of the step | 1.033 | 1.008 | 1.015 | 1.019 |
-| int1 transfer delay from P2 (ns) | 1.09 | 1.65 | 1.44 | 0.71 |
-| int2 time constant (ns) | 3.62 | 5.01 | 4.06 | 2.27 |
-| ota2 gain at balance (dB) | 69.2 | 69.0 | 68.2 | 68.1 |
+| int1 summing-node parasitic (pF) | 0.52 | 0.48 | 0.43 | 0.57 |
+| int1 closed-loop time constant (ns) | 4.21 | 6.16 | 5.25 | 3.54 |
+| int1 slew rate at balance, falling (V/us) | 48.9 | 44.5 | 44.1 | 53.7 |
+| int1 kick stop knee, width (V) | 1.21, 1.10 | 0.98, 1.04 | 1.19, 0.64 | 1.50, 0.91 |
+| int1 kicked slew rate at 1 V, falling (V/us) | 43.5 | 34.5 | 39.1 | 48.4 |
+| int2 time constant (ns) | 4.92 | 6.82 | 4.74 | 2.84 |
+| ota2 gain at balance (dB) | 69.2 | 69.0 | 68.2 | 68.2 |
 | ota1 thermal density, input (nV/rtHz) | 17.0 | 20.7 | 13.3 | 13.9 |
 | ota1 1/f noise, 20 Hz to 20 kHz (uV) | 6.26 | 6.41 | 5.84 | 6.00 |
-| comparator delay at 1 mV (ns) | 0.85 | 1.29 | 1.31 | 0.56 |
-| comparator regeneration (ps) | 57 | 84 | 123 | 33 |
-| x1 peak, -6 dBFS (V) | 1.091 | 1.066 | 1.087 | 1.087 |
-| SNDR at 1, 5, 15 kHz (dB) | 82.8, 82.0, 82.0 | 75.6, 75.7, 77.7 | 82.7, 83.1, 82.8 | 82.4, 83.0, 82.9 |
+| comparator delay at 1 mV (ns) | 1.09 | 1.64 | 1.86 | 0.72 |
+| comparator regeneration (ps) | 81 | 116 | 237 | 47 |
+| comparator offset, worst of 5 seeds; sigma (mV) | -2.83, 1.64 | -3.12, 1.93 | -3.59, 1.77 | -2.85, 1.85 |
+| comparator hysteresis at that seed (mV) | 0.06 | -0.36 | -1.72 | -0.05 |
+| x1 peak, -6 dBFS (V) | 1.096 | 1.088 | 1.093 | 1.088 |
+| int1 error, worst window (%) | 2.56 | 3.07 | 3.26 | 1.90 |
+| SNDR at 1, 5, 15 kHz (dB) | 82.2, 82.4, 81.6 | 82.1, 81.9, 81.7 | 83.5, 83.2, 83.8 | 82.5, 83.0, 82.2 |
 
-SNDR at -6 dBFS is 82.0 dB at tt, 82.7 dB at ss_cold and 82.4 dB at ff_cold (worst of 1, 5 and
-15 kHz). At ss_hot it is 75.6 dB: ota1's gain falls to 42 dB at 1.0 V and 35 dB at 1.1 V
-differential there (row ota1_gain_edge), and x1 peaks at 1.07 V. The same model with that gain
-curve held at its 69 dB middle gives 82.1 dB, and without ota1's noise 75.3 dB, so the miss is the
-gain at the swing's edge and not noise (a rerun of the ss_hot run's parameters outside CI).
+With the summing node at the inverse of ota1's transfer, model_sndr is met at every corner. ota1's
+gain falls to 35 dB at the swing's edge at ss_hot (row ota1_gain_edge), but the node sits at only a
+few mV there, and the same model with the gain held at its 69 dB middle gives 81.26 dB against
+81.47 dB with the curve (a rerun of `signoff sim model --corner ss_hot` parameters with int1
+extracted, outside CI). The earlier 75.6 dB came from the model's slope reading of the transfer,
+not from the circuit.
 
-The model's int1 agrees with the extracted int1 within 0.25% over the whole integrating window at tt,
-ss_cold and ff_cold and within 1.6% at ss_hot, but not in the windows cut to 10 and 20 ns, where it
-misses by up to 36.6% (ss_hot). After a kick that drives the outputs to their rails, the extracted
-int1 slews at 35 to 44 V/us for about 20 ns while its folding nodes recover, and no slew rate
-against output level holds both that and the 50 V/us of a step about the centre. Only at ff_cold,
-where the outputs stay off the rails, does the model meet the row (0.73%).
+The model's int1 agrees with the extracted int1 within 0.3% over the whole integrating window at
+every corner, but not in the windows cut to 20 and 40 ns, where it misses by 2.6 to 3.9% (row
+model_int1, doc/failures.md 23).
 
 ## 6. Typical curves
 
