@@ -87,7 +87,8 @@ The shared sampling capacitor draws Cs1 (Vref/2 - v u/2) from each reference pin
 
 The figures below are the worst over the corners that each row runs at, from `signoff run` on
 `signoff/sdm.toml`, `int1.toml`, `int2.toml` and `comp.toml` in the final CI run (`.ci/run` on a
-clean clone of commit 75f1c91 with an empty HOME, 46 minutes). The corners are tt (1.8 V, 27 C),
+clean clone of commit 75f1c91 with an empty HOME), read from its run folders once every row had
+run, 46 minutes after it started; its planted faults were still running when this was written. The corners are tt (1.8 V, 27 C),
 ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with resistors and
 capacitors at their high values at the slow corners and low at the fast one. int1, int2 and the
 comparator are simulated from their extractions (capacitance only) wherever a bench holds them,
@@ -174,7 +175,7 @@ extracted, outside CI). The earlier 75.6 dB came from the model's slope reading 
 not from the circuit.
 
 The model's int1 agrees with the extracted int1 within 0.3% over the whole integrating window at
-every corner, but not in the windows cut to 20 and 40 ns, where it misses by 2.6 to 3.9% (row
+every corner, but not in the windows cut to 20 and 40 ns, where it misses by 1.9 to 3.3% (row
 model_int1, doc/failures.md 23).
 
 ## 6. Typical curves
@@ -317,7 +318,7 @@ These rows and faults are not met and stay listed in `signoff/pending` with thei
 | Item | State |
 |---|---|
 | ota1_gain_edge | 35.1 dB at ss_hot against 50 dB: ota1's folding sink and top sources lack headroom at 125 C; three design attempts are recorded (doc/failures.md 14). The corrected model shows no measurable SNDR cost from it (section 5) |
-| model_int1, model_int1_icarus | 3.0 to 3.9% in the 20 and 40 ns windows against 1%, after the fourth attempt (doc/failures.md 23); the whole window agrees within 0.3% |
+| model_int1, model_int1_icarus | 1.9 to 3.3% in the 20 and 40 ns windows against 1% (final CI run), after the fourth attempt (doc/failures.md 23); the whole window agrees within 0.3% |
 | fault int1_inputs_swapped, fault ota1_single_sink | schematic patches to int1 and ota1, which the simulated extraction no longer reads; ota1_loop stops with no value. The drawn counterpart of the first, a patch to layout/int1.tcl, is caught by int1_settle |
 
 No transistor SNDR run stands beside the model's. `make tone` runs one (8192 bits at -6 dBFS), but
