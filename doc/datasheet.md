@@ -97,7 +97,7 @@ with the other blocks as schematics.
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
 | ota1_dc_gain | >= 55 dB | 68.2 dB | ff_cold | extracted int1, int2, comp |
-| int1_settle | <= 90 ns | 58.6 ns | ss_hot | extracted int1, int2, comp |
+| int1_settle | <= 90 ns | 58.6 ns for steps from the swing's edges toward zero | ss_hot | extracted int1, int2, comp |
 | ota1_dm_pm, ota1_cm_pm | >= 60 deg | 72.2, 72.8 deg | ff_cold, ff_cold | extracted int1, int2, comp |
 | ota2_dm_pm, ota2_cm_pm | >= 60 deg | 73.5, 78.1 deg | ff_cold, ff_cold | extracted int1, int2, comp |
 | ota1_hold_dm_pm, ota1_hold_cm_pm | >= 45 deg | 66.2, 68.9 deg | ff_cold, ff_cold | extracted int1, int2, comp |
@@ -117,6 +117,8 @@ with the other blocks as schematics.
 | decim_setup_slow, decim_hold_slow | >= 0 ns | 67.6, 0.73 ns | | flow, ss -40 C 1.60 V, 5% derate |
 | decim_setup_fast, decim_hold_fast | >= 0 ns | 74.9, 0.16 ns | | flow, ff -40 C 1.95 V, 5% derate |
 | decim_routed | 0 | 0 | | flow |
+
+A step that ends at the swing's edge settles more slowly and is not covered by this figure.
 
 The project adds rows of its own, from the plan's budgets, its reviews and the layouts, in the same
 run.
