@@ -135,10 +135,9 @@ The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under `PDK
 and Icarus Verilog for the model and the decimator's benches, Yosys and OpenROAD with the
 OpenROAD-flow-scripts under `FLOW_HOME` for the decimator's flow, Python with numpy (and matplotlib
 for the plots), and the sign-off command `signoff`, which judges every row of the specification at
-its corners and checks int1's layout (DRC in KLayout and Magic, LVS in Netgen, extraction in
-Magic). Only a run whose last
-line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
-in `signoff/pending`.
+its corners and checks the layouts of int1, int2 and the comparator (DRC in KLayout and Magic, LVS
+in Netgen, extraction in Magic). Only a run whose last line reads `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ## 5. Use
 
@@ -150,8 +149,8 @@ That is more than half of CI's 120-minute limit, so it keeps no margin of two fo
 as slow. Its slowest single runs, timed from the first to the last file in their run folders, were
 model at tt (about 22.3 minutes, limit 45) and startup at ff_cold (about 21.7 minutes, limit 30).
 The second runs the whole modulator on transistors at a chosen process, supply and temperature,
-with int1, int2 and the comparator extracted, and prints the bit mean, the power and the peak of the first integrator's
-output. On commit d7d63b2, at 0.2 V, it printed 0.625, 0.598 mW and 1.068 V differential in 12.7
+with int1, int2 and the comparator extracted, and prints the bit mean, the power and the peak of
+the first integrator's output. On commit d7d63b2, at 0.2 V, it printed 0.625, 0.598 mW and 1.068 V differential in 12.7
 minutes on a busy machine.
 
 ```
