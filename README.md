@@ -141,17 +141,19 @@ in Netgen, extraction in Magic). Only a run whose last line reads `SIGNOFF PASS`
 
 ## 5. Use
 
-The first command installs what the project uses and passes the tests. On commit e42cdf6,
-`time .ci/run` on a clean clone with an empty HOME took 75.4 minutes wall and 415.6 minutes of CPU
-(412.4 user, 3.3 system) on an 8-core machine and exited 0: pytest passed 227 tests, int1, int2 and
-comp ended SIGNOFF PASS, and sdm ended SIGNOFF OPEN on the rows and faults in `signoff/pending`.
-That is more than half of CI's 120-minute limit, so it keeps no margin of two for a machine twice
-as slow. Its slowest single runs, timed from the first to the last file in their run folders, were
-model at tt (about 22.3 minutes, limit 45) and startup at ff_cold (about 21.7 minutes, limit 30).
-The second runs the whole modulator on transistors at a chosen process, supply and temperature,
-with int1, int2 and the comparator extracted, and prints the bit mean, the power and the peak of
-the first integrator's output. On commit d7d63b2, at 0.2 V, it printed 0.625, 0.598 mW and 1.068 V differential in 12.7
-minutes on a busy machine.
+The first command installs what the project uses and passes the tests. On commit 34d1388,
+`time .ci/run` on a clean clone with an empty HOME took 72.4 minutes wall and 404.8 minutes of CPU
+(401.8 user, 3.0 system) on an 8-core machine and exited 0: pytest passed 227 tests, int1, int2 and
+comp ended SIGNOFF PASS, and sdm ended SIGNOFF OPEN on the rows and faults in `signoff/pending`
+(spec stage 2526 s, faults stage 1613 s). That is more than half of CI's 120-minute limit, so it
+keeps no margin of two for a machine twice as slow. Its slowest single runs, timed from the first
+to the last file in their run folders, were model at tt (about 20.5 minutes, limit 45) and
+startup at ff_cold (about 13.1 minutes, limit 30).
+
+The second command runs the whole modulator on transistors at a chosen process, supply and
+temperature, with int1, int2 and the comparator extracted, and prints the bit mean, the power and
+the peak of the first integrator's output. On commit d7d63b2, at 0.2 V, it printed 0.625, 0.598 mW
+and 1.068 V differential in 12.7 minutes on a busy machine.
 
 ```
 .ci/run
